@@ -1,0 +1,38 @@
+SELDRO frequency at the ends of the code range
+.include circuits/seldro.sp
+.include benches/fixture.sp
+.param code=0
+
+* code bits and power-down
+vc0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+
+.save v(ph0) v(vdda)
+.tran 5p 45n
+
+.control
+set num_threads=1
+
+* code 0
+run
+let half = v(vdda)[0]/2
+meas tran t_first when v(ph0)=$&half rise=1 td=30n
+meas tran t_last when v(ph0)=$&half rise=9 td=30n
+let f_code0_ghz = 8/(t_last-t_first)/1e9
+echo "f_code0_ghz = $&f_code0_ghz"
+
+* code 31
+alterparam code=31
+reset
+run
+let half = v(vdda)[0]/2
+meas tran t_first when v(ph0)=$&half rise=1 td=30n
+meas tran t_last when v(ph0)=$&half rise=9 td=30n
+let f_code31_ghz = 8/(t_last-t_first)/1e9
+echo "f_code31_ghz = $&f_code31_ghz"
+.endc
+.end

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. Each finding below names
+the failing case, its severity, what was done about it and the run or test
+that covers it. Where that run comes with later work, the entry says so.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Equal header and footer currents with a mid-rail buffer. Both edges
+       of a skewed stage start at its NMOS switch, so the intervals
+       alternate near 67 and 133 ps.
+     - serious
+     - Header current set to half the footer current (4 and 8 times
+       I_dac in the mirror). The buffer's first inverter is NMOS-heavy with
+       its trip near 0.6 V.
+     - ``edges`` row at every corner. The model's interval figure comes
+       with the model bench, which is not built yet.
+   * - 2
+     - The same design at 1.62 V and 1.98 V. A fixed ratio and a mid-rail
+       trip leave about 20 ps of interval error at each supply end.
+     - serious
+     - Trip level and current ratio chosen together. The first cut is
+       balanced by simulation at 1.8 V only. The supply term is not yet
+       nulled (see the design notes).
+     - ``edges`` row at slow, fast and slow_cold. The crossings run has not
+       been made yet.
+   * - 3
+     - Worst sample of the edge budget. Systematic terms add linearly and
+       the worst of many sampled intervals is about 2.5 sigma.
+     - serious
+     - Budget split as 4, 2, 1 and 5 ps. Ring switches and buffer inputs
+       carry about 1 um2 of gate.
+     - ``edges`` row with 10 mismatch samples at every corner.
+   * - 4
+     - CI as first planned came to about 240 CPU minutes.
+     - serious
+     - The DAC base is one multi-finger device, each simulation holds only
+       the blocks it measures, the trim search runs in one ngspice process,
+       and the whole circuit makes only the final decision.
+     - CPU time of each bench, recorded in the design notes from the CI
+       run.
+   * - 5
+     - ``pd`` released from a floating ring. Crowbar current in the
+       buffers, unknown ``div4`` and a start that depends on numerical
+       noise.
+     - serious
+     - ``pd`` clamps r0 to r4 at 1, 0, 1, 0, 0 with one clamp on every node,
+       turns the bias off and resets the divider.
+     - ``startup`` row at codes 0 and 31. ``pd`` cycled during a search and
+       while locked in the logic testbench.
+   * - 6
+     - Counter cleared while the window is closed wipes the count before it
+       is read, and a dead ring keeps a stale count.
+     - serious
+     - One reference-domain flop clears the counter and both synchroniser
+       flops. It is released one cycle before the window and stays
+       released until the decision.
+     - Logic testbench cases ``dead_ring``, ``pd_while_locked`` and
+       ``stale_count_after_pd``, and a check of every window's count.
+   * - 7
+     - ``lock`` on any non-zero count, with f(31) below target, f(1) above
+       it or one window counting low.
+     - moderate
+     - ``lock`` only on a code whose own count lies in band.
+     - Logic testbench cases ``top_code_below_band``,
+       ``bottom_code_above_band`` and ``final_window_low``.
+   * - 8
+     - N_base of 45 or 30. f(31) falls below target at 1.98 V, or the step
+       exceeds the budget.
+     - moderate
+     - N_base = 33, from the spread in frequency per unit current.
+     - ``range_code0`` and ``range_code31`` at every corner. S is printed
+       by the model, which is not built yet.
+   * - 9
+     - Power with real buffer internal nodes and the overlap current of the
+       skewed stage came to about 1.9 mW.
+     - moderate
+     - Budget rebuilt at 1.85 mW. The second buffer stage drives 20 fF with
+       the slowest edge the budget allows.
+     - ``power`` row. The breakdown by block is not in the datasheet yet.
+   * - 10
+     - One stage's header current reaching its footer current through
+       mismatch latches the ring in 1, 0, 0, 0, 1.
+     - moderate
+     - Header at half the footer current in every stage.
+     - ``startup`` bench from 1, 0, 0, 0, 1 at every corner. The run with
+       mismatch and the model's ratio figure are not built yet.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Load path with trim 31 on a fast ring. Code 30 counts about 108, and
+       a rule of "at least 76 counts" raises ``lock`` 36% above target.
+     - serious
+     - ``lock`` needs the final code's count to lie from 76 to 83.
+     - Logic testbench cases ``load_trim_high_fast``,
+       ``load_trim_high_typical``, ``load_trim_low_slow`` and the four band
+       edge cases (75, 76, 83, 84).
+   * - 12
+     - ``div4`` has no clock constraint, so timing can close at 250 MHz
+       while the search runs it at up to 1.5 GHz / 4 at slow.
+     - moderate
+     - The flow must constrain ``div4`` as a clock of at most 2.5 ns, and
+       the slack rows must include that domain.
+     - The flow rows, which are not built yet (listed in
+       ``signoff/pending``).

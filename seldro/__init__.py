@@ -1,0 +1,1 @@
+# SELDRO ring clock tools

@@ -1,0 +1,168 @@
+# Bench runner for the transistor-level SELDRO benches
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 1.0e9
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+    @classmethod
+    def from_environment(cls) -> "Corner":
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                                   "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+        if missing:
+            raise BenchError("not run by the sign-off command, missing " + ", ".join(missing))
+        return cls(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            seed=os.environ.get("SIGNOFF_SEED", ""),
+        )
+
+
+def say(text: str) -> None:
+    """Progress line; never contains '=', which would read as a figure."""
+    print(text.replace("=", " is "), flush=True)
+
+
+def figure(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def deck_preamble(corner: Corner, title: str) -> list[str]:
+    return [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {KIT_CELLS}",
+        f".include {ROOT / 'circuits/seldro.sp'}",
+        f".include {ROOT / 'benches/fixture.sp'}",
+    ]
+
+
+def code_sources(parameter: str = "code") -> list[str]:
+    lines = []
+    for bit in range(5):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        lines.append(f"vc{bit} code{bit} 0 {{vdd*(floor({parameter}/{low})-2*floor({parameter}/{high}))}}")
+    return lines
+
+
+def run_ngspice(deck: Path, log: Path) -> str:
+    """Run one deck in batch mode and return its log; any error fails."""
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.search(r"\berror\b|failed!|no such vector|singular matrix|timestep too small", line, re.I)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed on {deck.name}: {detail} (log {log})")
+    return text
+
+
+def read_values(text: str, name: str) -> list[float]:
+    """Every value the deck echoed as 'name: value'."""
+    values = [float(match) for match in re.findall(rf"^{re.escape(name)}: (\S+)\s*$", text, re.M)]
+    if not values:
+        raise BenchError(f"the deck printed no value for {name}")
+    return values
+
+
+def trim_search(corner: Corner, bits: int = 4, settle_ns: float = 45.0, periods: int = 8) -> tuple[int, list[tuple[int, float]]]:
+    """Binary search on the top bits with the analog blocks alone.
+
+    Each trial keeps its bit when the ring runs below 1.0 GHz, which is the
+    rule the logic applies to its count of 80. The ring is read after the
+    bias has had the 45 ns that a code change gets in the logic's SETTLE
+    state. The last trial bit is left
+    set, so with four bits the result is the code the logic starts from on
+    its load path, and with five it is the code the logic itself would keep.
+    One ngspice process runs every trial, so a mismatch sample keeps its
+    draw from trial to trial.
+    """
+    top = 2 ** 4
+    lowest = 2 ** (5 - bits)
+    stop_ns = settle_ns + (periods + 2) * 1.6
+    deck = corner.folder / "trim.sp"
+    lines = deck_preamble(corner, "SELDRO trim search") + [
+        f".param code={top}",
+        *code_sources(),
+        "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
+        ".save v(ph0) v(vdda)",
+        f".tran 5p {stop_ns:.1f}n",
+        ".control",
+        "set num_threads=1",
+        f"let code = {top}",
+        f"let step = {top}",
+        f"while step > {lowest / 2}",
+        "  alterparam code = $&code",
+        "  reset",
+        "  run",
+        "  let half = v(vdda)[0]/2",
+        f"  meas tran t_first when v(ph0)=$&half rise=1 td={settle_ns}n",
+        f"  meas tran t_last when v(ph0)=$&half rise={periods + 1} td={settle_ns}n",
+        f"  let freq = {periods}/(t_last-t_first)",
+        "  echo \"trial: $&code\"",
+        "  echo \"trial_freq: $&freq\"",
+        f"  if freq >= {TARGET_HZ:g}",
+        "    let code = code - step",
+        "  end",
+        "  let step = step/2",
+        "  if step >= 1",
+        "    let code = code + step",
+        "  end",
+        "end",
+        "echo \"trim: $&code\"",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_ngspice(deck, corner.folder / "trim.log")
+    codes = [int(round(value)) for value in read_values(text, "trial")]
+    freqs = read_values(text, "trial_freq")
+    if len(codes) != bits or len(freqs) != bits:
+        raise BenchError(f"trim search ran {len(freqs)} of {bits} trials")
+    trials = list(zip(codes, freqs))
+    for code, freq in trials:
+        say(f"trim trial code {code}: {freq / 1e9:.4f} GHz")
+    result = int(round(read_values(text, "trim")[-1]))
+    say(f"trim result code {result}")
+    return result, trials
+
+
+def main_guard(function) -> None:
+    """Run a bench entry point; a failure prints no figures and exits non-zero."""
+    from seldro.measure import MeasureError
+
+    try:
+        function()
+    except (BenchError, MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

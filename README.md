@@ -1,0 +1,120 @@
+# SELDRO
+
+SELDRO is a self-calibrating five-phase ring clock for the column ADCs of a
+CMOS image sensor. A five-stage ring of negative-skewed-delay cells runs at
+1.0 GHz, and its five buffered outputs give ten edges, five rising and five
+falling, spaced 100 ps apart, from which the column single-slope ADCs
+interpolate a fine time code. The ring is current starved through a cascode
+mirror from a 5-bit PMOS current DAC, and a binary search in logic picks the
+DAC code at start-up by counting the ring, divided by four, against a 50 MHz
+reference. It is a hard block on SKY130 (sky130_fd_pr devices,
+sky130_fd_sc_hd for the logic) at 1.8 V (1.62 V to 1.98 V), from -40 C to
+85 C.
+
+```
+ iref ──► current_dac ──idac──► starve_mirror ──vbn,vbp──► nsd_ring ──r0..r4──► phase_buffer x5 ──► ph0..ph4 (20 fF each)
+              ▲ code[4:0], pd                ▲ pd                  ▲ pd, pd_b          │ ph0
+              │                              │                     │                   ▼
+ ref_clk ──► seldro_cal (SystemVerilog, sky130_fd_sc_hd) ◄──────── div4 ◄──────── tspc_div4
+ rst_n, pd, load, trim[4:0] ──► seldro_cal ──► lock, code[4:0]
+```
+
+In each skewed stage the NMOS switch is driven from the previous output,
+r(k-1), and the PMOS switch from r(k+2), the output two stages earlier, so
+the output pre-charges before its NMOS switch lets go. The header current is
+held near half the footer current so that the pre-charge stays below the
+next stage's NMOS threshold and the rising and falling delays balance.
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads. The
+core has not been drawn or extracted yet, so no figure is from an
+extracted layout, and no figure is from the Python model, which is not
+built yet. Each figure names the run that made it.
+
+| Quantity | Specification | Result | Run |
+|---|---|---|---|
+| LOCK at typical, whole circuit with the logic in d_cosim | rises | RESULT_LOCK | `make calibrate` (bench `calibrate`, tt) |
+| Calibrated frequency at typical | 0.95 to 1.05 GHz | RESULT_FREQ | `make calibrate` (bench `calibrate`, tt) |
+| Analog supply power at typical, locked | at most 2.0 mW | RESULT_POWER | `make calibrate` (bench `calibrate`, tt) |
+| Frequency at code 0, fast | at most 0.85 GHz | RESULT_F0 | bench `range`, every corner |
+| Frequency at code 31, slow | at least 1.15 GHz | RESULT_F31 | bench `range`, every corner |
+| Ring start-up after `pd` release | at most 50 ns | RESULT_START | bench `startup`, every corner |
+| Worst buffered interval against T/10 | at most 15 ps | RESULT_EDGES | bench `edges`, 10 mismatch samples a corner |
+| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | RESULT_SPEEDUP | bench `speedup`, tt |
+| Logic testbench failures and unknown outputs after reset | 0 and 0 | RESULT_LOGIC | bench `logic` (`make -s logic`) |
+
+The full table, with every corner and the rows that are still open, is
+printed by `signoff run signoff/seldro.toml` and written to
+`build/signoff/seldro/spec/table.md`. What is not met or not built yet is
+listed, with its reason, in `signoff/pending`.
+
+## Getting started
+
+You need the tools that the `chip` machine image carries: ngspice 45 with
+its XSPICE code models and the Icarus Verilog interface (`ivlng`), Icarus
+Verilog 13, Yosys with `read_slang`, the sky130A PDK under `$PDK_ROOT`, and
+the sign-off command `signoff`. Python 3.11 with numpy and pytest runs the
+measurement, the bench scripts and the tests.
+
+Run the whole circuit at typical, calibrating with the logic and printing
+the frequency, `lock` and the analog power:
+
+    make calibrate
+
+Run the tests (the measurement's own tests and the logic testbench):
+
+    make test
+
+Both commands build the logic's simulation model first. Any one bench can
+be run at one corner while you work:
+
+    make bench BENCH=edges CORNER=slow
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that the project needs and
+does not contain. `signoff run signoff/seldro.toml` runs every bench at the
+typical, slow, fast and slow_cold corners, with a fixed-seed mismatch run
+where the specification asks for one, and holds each figure to the locked
+limits in `signoff/seldro.limits.toml`. Only a run whose last line reads
+SIGNOFF PASS is signed off. While rows are open in `signoff/pending` the
+last line reads SIGNOFF OPEN. CI runs `.ci/run`, which installs what it
+uses, builds from source, runs `make test`, runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`.
+
+| Corner | Process | Supply | Temperature |
+|---|---|---|---|
+| tt | tt | 1.8 V | 27 C |
+| slow | ss | 1.62 V | 85 C |
+| fast | ff | 1.98 V | -40 C |
+| slow_cold | ss | 1.62 V | -40 C |
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `circuits/` | One hand-written SPICE subcircuit a block, and the top level `seldro.sp` that only wires them |
+| `rtl/seldro_cal.sv` | Calibration logic, synthesisable SystemVerilog |
+| `tb/` | Self-checking Icarus testbench with a behavioural ring, and the reset test |
+| `benches/` | Plain ngspice decks, the bench fixture and the conventional comparison ring |
+| `seldro/` | Edge and frequency measurement, and the bench scripts for the trim search, calibration, edges and start-up |
+| `tests/` | Tests of the measurement, with generated inputs under `tests/cases/` |
+| `signoff/` | Sign-off configuration, the locked limits and the list of open items |
+| `doc/` | Design notes and the design review table |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `iref` | in | 10 uA reference current, sunk by the source |
+| `ref_clk` | in | 50 MHz reference clock |
+| `rst_n` | in | Asynchronous reset of the logic, active low |
+| `pd` | in | Power-down: bias off, ring clamped at 1, 0, 1, 0, 0, divider reset, `lock` low |
+| `load` | in | Test path: start from `{trim[4:1], 1}` and decide bit 0 only |
+| `trim[4:0]` | in | Starting code for the test path |
+| `ph0` to `ph4` | out | Buffered phases, 20 fF each |
+| `code[4:0]` | out | DAC code |
+| `lock` | out | High once the held code's own count lies from 76 to 83 |
+| `vdda`, `vssa` | supply | Analog supply, 1.8 V |
+| `vccd`, `vssd` | supply | Logic supply, 1.8 V |

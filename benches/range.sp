@@ -12,7 +12,7 @@ vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
 .save v(ph0) v(vdda)
-.tran 5p 45n
+.tran 10p 45n
 
 .control
 set num_threads=1

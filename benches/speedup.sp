@@ -65,7 +65,7 @@ cpc3 pc3 0 20f
 cpc4 pc4 0 20f
 
 .save v(pa0) v(pc0) v(vdda) i(vskew) i(vconv)
-.tran 5p 40n
+.tran 10p 40n
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ vpd pd_in 0 pwl(0 {vdd*hold} 2n {vdd*hold} 2.1n 0)
 .ic v(xdut.r0)={vdd} v(xdut.r1)=0 v(xdut.r2)=0 v(xdut.r3)=0 v(xdut.r4)={vdd}
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)
-.tran 5p 70n
+.tran 10p 70n
 
 .control
 set num_threads=1

@@ -69,6 +69,32 @@ Trim search read before the bias settled
    takes no charge when a bit changes, and the search reads the ring 45 ns
    after each change, a little more than the 40 ns the logic gives it.
 
+Whole circuit stopped by a vanishing time step
+   The first whole-circuit runs at tt stopped at 961 ns, where ``lock``
+   rose after the extra window, with "timestep too small" (6e-24 s) on an
+   ideal source's branch. The edge of the ``lock`` bridge and the ring's
+   own steps fell almost on one breakpoint. Series resistance on the
+   bench's sources and a resistive load on ``lock`` did not help, and
+   neither did Gear integration. ``.option minbreak=1e-13`` in the
+   calibrate deck did, and the run locked at 961.2 ns.
+
+Repeated time points in the waveform
+   The measurement first refused any row whose time did not increase. With
+   the logic in ``d_cosim``, ngspice writes a time point twice where an
+   event falls, so the first clean whole-circuit run failed in the
+   measurement. The reader now refuses only time that goes backwards and
+   keeps the last row of a repeated time. A test with repeated rows
+   covers it.
+
+CPU time and the transient step
+   ngspice takes the ``.tran`` step as its largest internal step. On a
+   60 ns run of the whole analog circuit at code 16 (tt) a 5 ps step took
+   48.8 s of CPU, 10 ps took 26.5 s and 20 ps took 17.1 s, and the
+   frequency (0.984, 0.985 and 0.983 GHz) and the worst interval (1.53,
+   1.54 and 1.36 ps) hardly moved. Every bench now uses 10 ps, which puts
+   the whole circuit near 0.44 s of CPU per simulated ns. With 5 ps a full
+   sign-off run did not finish in 30 minutes on 8 cores.
+
 Logic
 -----
 

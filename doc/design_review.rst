@@ -126,3 +126,38 @@ Cases from the second review
        the slack rows must include that domain.
      - The flow rows, which are not built yet (listed in
        ``signoff/pending``).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Full search whose last decision clears bit 0. The extra window that
+       counts the code left costs 21 reference cycles, so ``lock`` rises
+       after 132 cycles (2.64 us), over the 2.5 us limit.
+     - serious
+     - The code left is the trial code of its lowest set bit, which was
+       counted and kept, so its in-band result is kept and used. The extra
+       window stays for the load path and for a search that ends at code
+       0.
+     - Logic testbench cases ``search_bit0_cleared``,
+       ``bit0_cleared_at_code_8_locks`` and the two ``last_kept`` cases.
+       The ``lock_time`` row comes with the lock bench, which is not built
+       yet.
+   * - 14
+     - Speed-up of the skewed ring at equal supply current. The header
+       current of each stage runs straight through its footer while both
+       switches are on, so the skewed ring was 0.75 times the conventional
+       ring's frequency at equal current, although 1.22 times faster at
+       equal code.
+     - moderate (stretch row)
+     - None yet. The overlap window is set by the skew of two stage delays.
+     - ``speedup`` row, printed unmet.

@@ -116,7 +116,7 @@ def trim_search(corner: Corner, bits: int = 4, settle_ns: float = 45.0, periods:
         *code_sources(),
         "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
         ".save v(ph0) v(vdda)",
-        f".tran 5p {stop_ns:.1f}n",
+        f".tran 10p {stop_ns:.1f}n",
         ".control",
         "set num_threads=1",
         f"let code = {top}",

@@ -49,7 +49,7 @@ def cosim_lines(corner: bench.Corner, trim: int, stop_ns: float) -> list[str]:
 
         # Lock can't rise before 27 reference cycles after pd release, so
         # nothing is stored before 500 ns.
-        f".tran 5p {stop_ns:.0f}n 500n",
+        f".tran 10p {stop_ns:.0f}n 500n",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -24,7 +24,7 @@ def run() -> None:
         *bench.code_sources(),
         "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
         ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)",
-        f".tran 5p {stop_ns:.1f}n",
+        f".tran 10p {stop_ns:.1f}n",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -170,11 +170,16 @@ def parse_wrdata(text: str, phases=PHASES, columns=None) -> Waveform:
     table = np.array([parse_row(lines[n - 1], n, width) for n in rows])
     time = table[:, 0]
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        bad = int(np.flatnonzero(steps <= 0)[0]) + 1
+    if np.any(steps < 0):
+        bad = int(np.flatnonzero(steps < 0)[0]) + 1
         raise MeasureError(f"time does not increase at line {rows[bad]}")
 
-    return Waveform(time, table[:, picked].T.copy(), tuple(bare_name(phase) for phase in phases))
+    # keep the last sample at each repeated time
+    # ngspice writes a time point twice where an XSPICE event falls on it.
+    keep = np.append(steps > 0, True)
+    table = table[keep]
+
+    return Waveform(table[:, 0].copy(), table[:, picked].T.copy(), tuple(bare_name(phase) for phase in phases))
 
 
 def find_edges(time, voltage, vdd: float, hysteresis: float | None = None):

@@ -221,6 +221,20 @@ def test_damaged_file_fails(name, message, case):
         measure_file(case(name), VDD)
 
 
+def test_repeated_time_point_is_accepted(tmp_path, case):
+    print("rows repeated at one time, as ngspice writes at an event")
+    lines = case("clock_1000ps_skew2.txt").read_text().splitlines(keepends=True)
+    body = [line for line in lines if line.strip() and not line.startswith(("#", "*"))]
+    header, rows = body[0], body[1:]
+    doubled = [header] + rows[:200] + [rows[199]] + rows[200:400] + [rows[399]] + rows[400:]
+    path = tmp_path / "repeated.txt"
+    path.write_text("".join(doubled))
+    plain = measure_file(case("clock_1000ps_skew2.txt"), VDD)
+    repeated = measure_file(path, VDD)
+    assert repeated.intervals == pytest.approx(plain.intervals, abs=0.01 * PS)
+    assert repeated.period == pytest.approx(plain.period, abs=0.01 * PS)
+
+
 def test_headerless_file_with_column_indices(case):
     result = measure_file(case("headerless.txt"), VDD, columns=(1, 2, 3, 4, 5))
     assert result.periods == 4

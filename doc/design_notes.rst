@@ -92,8 +92,9 @@ CPU time and the transient step
    48.8 s of CPU, 10 ps took 26.5 s and 20 ps took 17.1 s, and the
    frequency (0.984, 0.985 and 0.983 GHz) and the worst interval (1.53,
    1.54 and 1.36 ps) hardly moved. Every bench now uses 10 ps, which puts
-   the whole circuit near 0.44 s of CPU per simulated ns. With 5 ps a full
-   sign-off run did not finish in 30 minutes on 8 cores.
+   the whole circuit near 0.44 s of CPU per simulated ns. With 5 ps, a full
+   sign-off run had finished only the tt edge samples after 13 minutes on
+   8 cores and was stopped, which put it well over 30 minutes.
 
 Logic
 -----

@@ -69,13 +69,17 @@ def cosim_lines(corner: bench.Corner, trim: int, stop_ns: float) -> list[str]:
         f"meas tran supply avg i(vdda) from=$&t_from to={stop_ns}n",
         "let power = -supply*v(vdda)[0]",
         "echo \"power_w: $&power\"",
-        f"meas tran lock_low min v(lock) from=$&t_lock to={stop_ns}n",
+        # lock and the final code leave the logic on the same reference
+        # edge, and t_lock is the middle of lock's rising edge, so the held
+        # levels are read from 2 ns after it, past both bridge edges.
+        "let t_held = t_lock + 2e-9",
+        f"meas tran lock_low min v(lock) from=$&t_held to={stop_ns}n",
         "echo \"lock_low: $&lock_low\"",
     ]
     for bit in range(5):
         lines += [
-            f"meas tran code{bit}_min min v(code{bit}) from=$&t_lock to={stop_ns}n",
-            f"meas tran code{bit}_max max v(code{bit}) from=$&t_lock to={stop_ns}n",
+            f"meas tran code{bit}_min min v(code{bit}) from=$&t_held to={stop_ns}n",
+            f"meas tran code{bit}_max max v(code{bit}) from=$&t_held to={stop_ns}n",
             f"echo \"code{bit}_range: $&code{bit}_min $&code{bit}_max\"",
         ]
     lines += [

@@ -37,14 +37,77 @@ Buffer that could not follow the ring
 Buffered intervals sensitive to the second inverter
    Because the first inverter's output rises slowly, the second inverter's
    trip moves the buffered split by about 30 ps for a change of 0.2 um in
-   one width. The second inverter is set (1.0 um PMOS, 0.9 um NMOS) to
+   one width. The second inverter was set (1.0 um PMOS, 0.9 um NMOS) to
    balance the intervals at tt, where a nominal run at code 16 gave a worst
    interval 1.5 ps from T/10. The same buffer gave 62 ps at slow, 47 ps at
-   fast and 46 ps at slow_cold, because the slow output of the first
-   inverter moves with the PMOS threshold and the supply. The ``edges`` row
-   is therefore open. A buffer whose rising and falling paths have the same
-   kind of device, or a first stage starved from the ring's own bias so
-   that its delay tracks the ring, is the next thing to try.
+   fast and 46 ps at slow_cold (edge attempt 1 below).
+
+Edge spacing over corners: attempts
+   Figures marked *sweep* come from design sweeps of the whole analog
+   circuit (schematic, 10 ps step, the kit's ``ngbehavior=hsa`` as the
+   sign-off command sets it) at several fixed codes per corner, with the
+   mean split A - B between the two kinds of interval interpolated to
+   1.000 GHz; the sweep script is not part of the project. The worst
+   interval error is about half of A - B. Sweeps of the ring nodes alone
+   showed that the ring's own intervals are equal when read at 0.80 to
+   0.83 V at tt, slow and fast and at 0.75 V at slow_cold, and that each
+   millivolt of read level moves A - B by 0.6 to 0.9 ps.
+
+   Attempt 1, the low-trip buffer above (trip 0.70 V, weak lvt pull-up),
+   ring headers 30 um and footers 24 um: 1.5, 62, 47 and 46 ps at tt,
+   slow, fast and slow_cold (``edges`` runs, nominal devices). Its slow
+   output edge moves with temperature.
+
+   Attempt 2, a lighter two-stage buffer: a 1 um regular PMOS against a
+   1 um lvt NMOS, tripping within 60 mV of the ring's level at every
+   corner and with a temperature coefficient near the ring's, then a
+   2.75/1.75 um inverter for the column load. Same ring and mirror: A - B
+   of -11, +20, -27 and -13 ps at tt, slow, fast and slow_cold (sweep),
+   so 6 to 14 ps before mismatch. Any second inverter that moved the
+   centre moved slow more than fast. The lighter buffer (0.31 um2 of gate
+   on each ring node against 0.83 um2) also raised the frequency at each
+   code by about 15%.
+
+   Attempt 3, the same kind of buffer with the ring's header to footer
+   current ratio raised from 0.53 to 0.69 (footers 15 um, headers 25 um):
+   4.2, 11.8, 1.9 and 7.2 ps (``edges`` runs, nominal devices). Rejected:
+   the startup run from 1, 0, 0, 0, 1 at fast then ran on in a second
+   stable mode, the ring through the PMOS switches alone, with the edges
+   in reverse order and a period of 1.19 ns. Sweeps started from a
+   snapshot of that mode kept it at a ratio of 0.69 at fast and at ff,
+   27 C, 1.98 V (code 0), and lost it at 0.64 and at 0.58.
+
+   Attempt 4, the present design: footers 18 um for a ratio of 0.58, the
+   first NMOS at 1.07 um, and the mirror input and header diode narrowed
+   (4.7 um and 4.2 um) to give back f(31). Nominal ``edges`` runs gave
+   4.5, 8.7, 8.7 and 10.9 ps at the calibrated codes 11, 10, 11 and 17,
+   and the range bench f(0) from 0.67 to 0.76 GHz and f(31) from 1.27 to
+   1.41 GHz. With the row's 10 mismatch samples a corner
+   (``signoff sim signoff/seldro.toml edges``) the worst interval was 8.0
+   to 16.5 ps at tt, 12.2 to 24.1 at slow, 11.3 to 20.2 at fast and 12.2
+   to 28.3 at slow_cold: 18 of 40 samples over 15 ps. The row stays open.
+
+   Where the mismatch comes from. Sweeps at slow_cold with 8 mismatch
+   seeds at code 18, with the kit's mismatch switched off inside one
+   subcircuit at a time, gave a random part of each interval (its spread
+   about the mean of its kind) of 4.3 to 7.7 ps rms with all devices
+   drawn, 2.4 to 6.2 ps with the ring's mismatch off and 1.7 to 4.3 ps
+   with the buffers' off; the buffers' first inverters carry nearly all of
+   the buffers' share. Doubling their width took 12% off; four times the
+   width cut the ring below 1 GHz at code 31, and a 0.3 um length slowed
+   their output so much that the split grew to over 100 ps. Doubling the
+   ring's NMOS or PMOS switches made it worse by loading the nodes. The
+   review's budget (finding 3) put about 1 um2 of gate on each buffer
+   input; the present 0.31 um2 trades that matching for frequency.
+
+   Attempt 5 (sweep only), more gate and more current: first inverters of
+   3 um and 3.2 um (0.93 um2), second inverters doubled, and 30% more ring
+   current from the mirror. The range held (f(0) at most 0.72 GHz, f(31)
+   at least 1.26 GHz), but near 1 GHz the analog supply drew 1.86 mW at tt
+   against the 2.0 mW limit, and A - B moved to +45, +76, +26 and +40 ps,
+   a spread of 50 ps between slow and fast before any re-centring. It was
+   not taken further. The edges row is open with the best figure of
+   attempt 4, 28.3 ps at slow_cold.
 
 Bias
 ----
@@ -52,9 +115,11 @@ Bias
 Mirror scaled to the heavier ring
    The mirror first gave 8 and 4 times I_dac for a 12 um footer and a
    10 um header. With the wider ring devices the copies became 5 and 2.5
-   times I_dac, which centres the calibrated code near 16 with f(0) near
+   times I_dac, which centred the calibrated code near 16 with f(0) near
    0.68 GHz and f(31) near 1.3 GHz at every corner (range runs of the
-   schematic). A first attempt that only scaled the header copy branch to
+   schematic, ring of 30 um headers and 24 um footers). With the present
+   ring and buffer the calibrated codes are 12, 11, 14 and 20 at tt, slow,
+   fast and slow_cold (edges runs, nominal devices). A first attempt that only scaled the header copy branch to
    0.21 of the input let ``vbp`` settle in 45 to 53 ns, over the 40 ns that
    a code change gets, so the branch is back at half the input current.
 
@@ -111,11 +176,13 @@ Extra window over the lock time
 Speed-up at equal supply current
    The ``speedup`` bench compares the skewed ring with the conventional
    ring of ``benches/conventional_ring.sp`` at equal ring supply current.
-   At tt the skewed ring ran at 0.815 GHz on 307 uA, and the conventional
-   ring, extrapolated from codes 24 and 28 to the same current, at
-   1.088 GHz, a ratio of 0.75 against the stretch goal of 1.3 (schematic,
-   ``signoff sim ... speedup --corner tt``). At equal code the skewed ring
-   is 1.22 times faster (0.815 against 0.668 GHz at code 8), but each
+   With the present ring (headers 25 um, footers 18 um, the conventional
+   ring sized alike) the skewed ring ran at 0.916 GHz on 292 uA at code 8
+   at tt, and the conventional ring, extrapolated from codes 24 and 28 to
+   the same current, at 1.161 GHz, a ratio of 0.79 against the stretch
+   goal of 1.3 (schematic, ``signoff sim signoff/seldro.toml speedup
+   --corner tt``). At equal code the skewed ring is 1.33 times faster
+   (0.916 against 0.687 GHz at code 8, same run), but each
    stage's header current flows straight through its footer while both
    switches are on, and that overlap is paid for in supply current. The
    paper's factor of about 1.5 is for rings of equal sizing without

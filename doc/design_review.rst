@@ -22,27 +22,32 @@ Findings on the plan
        of a skewed stage start at its NMOS switch, so the intervals
        alternate near 67 and 133 ps.
      - serious
-     - Header current set to half the footer current (4 and 8 times
-       I_dac in the mirror). The buffer's first inverter is NMOS-heavy with
-       its trip near 0.6 V.
-     - ``edges`` row at every corner. The model's interval figure comes
-       with the model bench, which is not built yet.
+     - Header current below the footer current: 0.58 of it (2.4 and
+       4.2 times I_dac, operating point at tt). The buffer's first
+       inverter reads the ring near 0.77 V at tt, the level where the
+       ring's own intervals are equal, which sweeps of the ring nodes put
+       at 0.75 to 0.83 V over the corners rather than the plan's 0.6 V.
+     - ``edges`` row at every corner, open (see finding 16). The model's
+       interval figure comes with the model bench, which is not built
+       yet.
    * - 2
      - The same design at 1.62 V and 1.98 V. A fixed ratio and a mid-rail
        trip leave about 20 ps of interval error at each supply end.
      - serious
-     - Trip level and current ratio chosen together. The first cut is
-       balanced by simulation at 1.8 V only. The supply term is not yet
-       nulled (see the design notes).
+     - Trip level and current ratio chosen together, by simulation at all
+       four corners (design notes, edge attempts 2 to 4). Nominal worst
+       intervals are 4.5 to 10.9 ps at the four corners.
      - ``edges`` row at slow, fast and slow_cold. The crossings run has not
        been made yet.
    * - 3
      - Worst sample of the edge budget. Systematic terms add linearly and
        the worst of many sampled intervals is about 2.5 sigma.
      - serious
-     - Budget split as 4, 2, 1 and 5 ps. Ring switches and buffer inputs
-       carry about 1 um2 of gate.
-     - ``edges`` row with 10 mismatch samples at every corner.
+     - Budget split as 4, 2, 1 and 5 ps. Ring switches carry about 1 um2
+       of gate; the buffer inputs carry 0.31 um2, not the 1 um2 of the
+       budget, because more gate on the ring nodes cost the frequency range
+       (see finding 16).
+     - ``edges`` row with 10 mismatch samples at every corner, open.
    * - 4
      - CI as first planned came to about 240 CPU minutes.
      - serious
@@ -94,7 +99,8 @@ Findings on the plan
      - One stage's header current reaching its footer current through
        mismatch latches the ring in 1, 0, 0, 0, 1.
      - moderate
-     - Header at half the footer current in every stage.
+     - Header at 0.58 of the footer current in every stage, below both
+       this latch and the second mode of finding 15.
      - ``startup`` bench from 1, 0, 0, 0, 1 at every corner. The run with
        mismatch and the model's ratio figure are not built yet.
 
@@ -155,9 +161,30 @@ Found while building
    * - 14
      - Speed-up of the skewed ring at equal supply current. The header
        current of each stage runs straight through its footer while both
-       switches are on, so the skewed ring was 0.75 times the conventional
-       ring's frequency at equal current, although 1.22 times faster at
-       equal code.
+       switches are on, so the skewed ring ran at 0.79 times the
+       conventional ring's frequency at equal current (``speedup`` run at
+       tt with the present ring).
      - moderate (stretch row)
      - None yet. The overlap window is set by the skew of two stage delays.
      - ``speedup`` row, printed unmet.
+   * - 15
+     - Header to footer current ratio of 0.69, taken to balance the
+       edges. Started from 1, 0, 0, 0, 1 at fast, the ring ran on in the
+       mode carried by the PMOS switches alone, edges in reverse order,
+       period 1.19 ns, and never left it.
+     - serious
+     - Ratio back to 0.58. Sweeps started from a snapshot of that mode
+       kept it at 0.69 and lost it at 0.64 and 0.58 at fast, ff at 27 C
+       and 1.98 V, tt at 1.98 V and tt at -40 C, codes 0 and 31.
+     - ``startup`` row from 1, 0, 0, 0, 1 at every corner. The sweeps from
+       the snapshot are design runs outside CI.
+   * - 16
+     - Worst buffered interval with mismatch. The first inverters of the
+       buffers and the ring stages each add a few ps rms to every interval,
+       and the worst of 10 samples reached 28.3 ps at slow_cold.
+     - serious
+     - None that fits yet: four times the buffer gate cut the ring below
+       1 GHz at code 31, and 30% more current to carry three times the
+       gate left little of the power limit. Recorded as five attempts in
+       the design notes.
+     - ``edges`` row, open in ``signoff/pending``.

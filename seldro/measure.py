@@ -321,6 +321,14 @@ def settle_time(waveform: Waveform, vdd: float, release: float, tolerance: float
     final = float(np.median(lengths[-tail:]))
     off = np.flatnonzero(np.abs(lengths - final) > tolerance * final)
     first = 0 if off.size == 0 else int(off[-1]) + 1
+    # measure() holds each period to the mean of those it reads, not to
+    # the median of the tail, so a period just inside one bound can lie
+    # just outside the other; start later until both agree
+    while lengths.size - first >= tail:
+        rest = lengths[first:]
+        if np.all(np.abs(rest - rest.mean()) <= tolerance * rest.mean()):
+            break
+        first += 1
     if lengths.size - first < tail:
         raise MeasureError(f"ph0 period still moving {plural(lengths.size - first)} before the end")
 

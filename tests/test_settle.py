@@ -50,6 +50,16 @@ def test_slow_start_is_timed_to_the_first_steady_period():
     assert settle_time(waveform, VDD, release=2 * NS) == pytest.approx(4.0 * NS, abs=1e-12)
 
 
+def test_period_inside_the_tail_bound_but_outside_the_mean_bound_starts_later():
+    print("1.0199 ns is within 2% of the 1.0 ns tail but not of the mean after it")
+    # the slow_cold start at code 31 had this shape: one period 2.0% off a
+    # mean that the slightly slower periods after it pull down
+    periods = [1.3 * NS, 1.0199 * NS] + [0.99 * NS] * 6 + [1.0 * NS] * 5
+    waveform = ring_waveform(periods)
+    start = settle_time(waveform, VDD, release=2 * NS)
+    assert start == pytest.approx(2.3199 * NS, abs=1e-12)
+
+
 def test_release_later_than_first_edge_counts_from_release():
     print("release time is subtracted")
     periods = [1.5 * NS] + [1.0 * NS] * 10

@@ -22,8 +22,9 @@ sky130_fd_sc_hd for the logic) at 1.8 V (1.62 V to 1.98 V), from -40 C to
 In each skewed stage the NMOS switch is driven from the previous output,
 r(k-1), and the PMOS switch from r(k+2), the output two stages earlier, so
 the output pre-charges before its NMOS switch lets go. The header current is
-held near half the footer current so that the pre-charge stays below the
-next stage's NMOS threshold and the rising and falling delays balance.
+held at 0.58 of the footer current: low enough that the ring has no second
+stable mode (one appears near 0.69), and high enough that the buffers can
+read the ring where its rising and falling intervals match.
 
 ## Results
 
@@ -37,8 +38,8 @@ built yet. Each figure names the run that made it.
 | LOCK at typical, whole circuit with the logic in d_cosim | rises | RESULT_LOCK | `make calibrate` (bench `calibrate`, tt) |
 | Calibrated frequency at typical | 0.95 to 1.05 GHz | RESULT_FREQ | `make calibrate` (bench `calibrate`, tt) |
 | Analog supply power at typical, locked | at most 2.0 mW | RESULT_POWER | `make calibrate` (bench `calibrate`, tt) |
-| Frequency at code 0, fast | at most 0.85 GHz | RESULT_F0 | bench `range`, every corner |
-| Frequency at code 31, slow | at least 1.15 GHz | RESULT_F31 | bench `range`, every corner |
+| Frequency at code 0, highest corner | at most 0.85 GHz | RESULT_F0 | bench `range`, every corner |
+| Frequency at code 31, lowest corner | at least 1.15 GHz | RESULT_F31 | bench `range`, every corner |
 | Ring start-up after `pd` release | at most 50 ns | RESULT_START | bench `startup`, every corner |
 | Worst buffered interval against T/10 | at most 15 ps | RESULT_EDGES | bench `edges`, 10 mismatch samples a corner |
 | Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | RESULT_SPEEDUP | bench `speedup`, tt |
@@ -51,10 +52,9 @@ listed, with its reason, in `signoff/pending`.
 
 ## Getting started
 
-You need the tools that the `chip` machine image carries: ngspice 45 with
-its XSPICE code models and the Icarus Verilog interface (`ivlng`), Icarus
-Verilog 13, Yosys with `read_slang`, the sky130A PDK under `$PDK_ROOT`, and
-the sign-off command `signoff`. Python 3.11 with numpy and pytest runs the
+You need ngspice 45 with its XSPICE code models and the Icarus Verilog
+interface (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, the sky130A
+PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Python 3.11 with numpy and pytest runs the
 measurement, the bench scripts and the tests.
 
 Run the whole circuit at typical, calibrating with the logic and printing

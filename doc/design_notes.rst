@@ -156,10 +156,37 @@ CPU time and the transient step
    60 ns run of the whole analog circuit at code 16 (tt) a 5 ps step took
    48.8 s of CPU, 10 ps took 26.5 s and 20 ps took 17.1 s, and the
    frequency (0.984, 0.985 and 0.983 GHz) and the worst interval (1.53,
-   1.54 and 1.36 ps) hardly moved. Every bench now uses 10 ps, which puts
-   the whole circuit near 0.44 s of CPU per simulated ns. With 5 ps, a full
-   sign-off run had finished only the tt edge samples after 13 minutes on
-   8 cores and was stopped, which put it well over 30 minutes.
+   1.54 and 1.36 ps) hardly moved (first ring, 30 um headers and 24 um
+   footers, with the first buffer). Every bench now uses 10 ps. With 5 ps,
+   a full sign-off run had finished only the tt edge samples after 13
+   minutes on 8 cores and was stopped, which put it well over 30 minutes.
+
+CPU time in CI
+   The CI run of the present design (``.ci/run`` on a clean clone with an
+   empty HOME, 8 cores) took 12 minutes from start to its last line, of
+   which ``signoff run`` spent 717 s in the spec check. Every run is one
+   ngspice or Icarus process on one thread and the command ran eight at a
+   time on eight cores, so the time from the first to the last file a run
+   folder received stands for that run's CPU time; the figures below are
+   that sum over each bench's runs, not a measurement of CPU time by the
+   operating system.
+
+   ==========  ====  ============  ======================================
+   Bench       Runs  CPU, minutes  Longest run
+   ==========  ====  ============  ======================================
+   calibrate   4     27.3          487 s (fast)
+   edges       40    58.5          105 s (one mismatch sample)
+   startup     4     3.6           60 s
+   range       4     1.9           35 s
+   speedup     1     1.0           59 s
+   logic       1     under 0.1     a few seconds in Icarus
+   ==========  ====  ============  ======================================
+
+   The whole circuit with the logic in ``d_cosim`` (1070 ns at a 10 ps
+   step) took 303 to 416 s, 0.28 to 0.39 s of CPU per simulated ns (0.32
+   at tt); the analog-only trim search of four 61 ns trials took 62 to
+   71 s, about 0.27 s per ns. The calibrate runs set the wall time: at
+   8 minutes for the slowest they leave CI well under 30 minutes.
 
 Logic
 -----

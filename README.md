@@ -28,22 +28,24 @@ read the ring where its rising and falling intervals match.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. The
-core has not been drawn or extracted yet, so no figure is from an
-extracted layout, and no figure is from the Python model, which is not
-built yet. Each figure names the run that made it.
+Every figure below is from the schematic with estimated wire loads, taken
+from the CI run of `signoff run signoff/seldro.toml` (its table is written
+to `build/signoff/seldro/spec/table.md`). The core has not been drawn or
+extracted yet, so no figure is from an extracted layout, and no figure is
+from the Python model, which is not built yet.
 
-| Quantity | Specification | Result | Run |
+| Quantity | Specification | Result (schematic) | Bench in that run |
 |---|---|---|---|
-| LOCK at typical, whole circuit with the logic in d_cosim | rises | RESULT_LOCK | `make calibrate` (bench `calibrate`, tt) |
-| Calibrated frequency at typical | 0.95 to 1.05 GHz | RESULT_FREQ | `make calibrate` (bench `calibrate`, tt) |
-| Analog supply power at typical, locked | at most 2.0 mW | RESULT_POWER | `make calibrate` (bench `calibrate`, tt) |
-| Frequency at code 0, highest corner | at most 0.85 GHz | RESULT_F0 | bench `range`, every corner |
-| Frequency at code 31, lowest corner | at least 1.15 GHz | RESULT_F31 | bench `range`, every corner |
-| Ring start-up after `pd` release | at most 50 ns | RESULT_START | bench `startup`, every corner |
-| Worst buffered interval against T/10 | at most 15 ps | RESULT_EDGES | bench `edges`, 10 mismatch samples a corner |
-| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | RESULT_SPEEDUP | bench `speedup`, tt |
-| Logic testbench failures and unknown outputs after reset | 0 and 0 | RESULT_LOGIC | bench `logic` (`make -s logic`) |
+| LOCK at typical, whole circuit with the logic in d_cosim | rises | rises at 541 ns, code 11 | `calibrate`, tt (also `make calibrate`) |
+| LOCK at every corner | rises | rises at tt, slow, fast and slow_cold (codes 11, 10, 11, 16) | `calibrate`, four corners |
+| Calibrated frequency | 0.95 to 1.05 GHz | 0.982 GHz at tt; 0.977 to 0.987 GHz over the corners | `calibrate`, four corners |
+| Analog supply power at typical, locked | at most 2.0 mW | 1.47 mW | `calibrate`, tt |
+| Frequency at code 0, highest corner | at most 0.85 GHz | 0.757 GHz at slow (0.674 to 0.757) | `range`, four corners |
+| Frequency at code 31, lowest corner | at least 1.15 GHz | 1.273 GHz at slow_cold (1.273 to 1.412) | `range`, four corners |
+| Ring start-up after `pd` release, and from 1, 0, 0, 0, 1 | at most 50 ns | 28.4 ns at slow (2.7 to 28.4 over 12 runs) | `startup`, four corners |
+| Worst buffered interval against T/10 | at most 15 ps | **not met**: 28.3 ps at slow_cold (8.0 to 28.3; 18 of 40 samples over) | `edges`, 10 mismatch samples a corner |
+| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: 0.79 | `speedup`, tt |
+| Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | `logic` (`make -s logic`) |
 
 The full table, with every corner and the rows that are still open, is
 printed by `signoff run signoff/seldro.toml` and written to

@@ -58,6 +58,12 @@ def worst(values) -> tuple[int, float]:
     return index, values[index]
 
 
+def mean_spread(lengths):
+    """Each period's distance from the mean period, as a fraction of it."""
+    period = float(np.mean(lengths))
+    return np.abs(lengths - period) / period
+
+
 def plural(count: int) -> str:
     return f"{count} whole period" + ("" if count == 1 else "s")
 
@@ -277,7 +283,7 @@ def measure(waveform: Waveform, vdd: float, start: float = 0.0, periods: int | N
     # check period consistency
     lengths = times[:, SLOTS] - times[:, 0]
     period = float(np.mean(lengths))
-    spread = np.abs(lengths - period) / period
+    spread = mean_spread(lengths)
     if np.any(spread > tolerance):
         p = int(np.argmax(spread))
         raise MeasureError(
@@ -324,10 +330,7 @@ def settle_time(waveform: Waveform, vdd: float, release: float, tolerance: float
     # measure() holds each period to the mean of those it reads, not to
     # the median of the tail, so a period just inside one bound can lie
     # just outside the other; start later until both agree
-    while lengths.size - first >= tail:
-        rest = lengths[first:]
-        if np.all(np.abs(rest - rest.mean()) <= tolerance * rest.mean()):
-            break
+    while lengths.size - first >= tail and np.any(mean_spread(lengths[first:]) > tolerance):
         first += 1
     if lengths.size - first < tail:
         raise MeasureError(f"ph0 period still moving {plural(lengths.size - first)} before the end")

@@ -28,11 +28,10 @@ Buffer that could not follow the ring
    A first inverter with a 1 um by 1 um PMOS (standard Vt) tripped at
    0.6 V but left its output below the second inverter's trip, so the
    phases stayed high with small dips. At ss and 85 C even a 1.25 um by
-   0.5 um device could not follow a 1.37 GHz ring. The pull-up is now a
-   narrow ``pfet_01v8_lvt`` (0.6 um by 0.5 um). Its trip is 0.70 V at tt
+   0.5 um device could not follow a 1.37 GHz ring. The pull-up then became
+   a narrow ``pfet_01v8_lvt`` (0.6 um by 0.5 um), tripping at 0.70 V at tt
    and 0.66 to 0.75 V over the other corners (DC sweep of the buffer
-   alone), above the 0.6 V that the plan's edge analysis asks for. The
-   supply term of the buffered split is therefore not nulled yet.
+   alone). That buffer has since been replaced (edge attempts below).
 
 Buffered intervals sensitive to the second inverter
    Because the first inverter's output rises slowly, the second inverter's
@@ -48,10 +47,10 @@ Edge spacing over corners: attempts
    sign-off command sets it) at several fixed codes per corner, with the
    mean split A - B between the two kinds of interval interpolated to
    1.000 GHz; the sweep script is not part of the project. The worst
-   interval error is about half of A - B. Sweeps of the ring nodes alone
-   showed that the ring's own intervals are equal when read at 0.80 to
-   0.83 V at tt, slow and fast and at 0.75 V at slow_cold, and that each
-   millivolt of read level moves A - B by 0.6 to 0.9 ps.
+   interval error is about half of A - B. Sweeps of the present ring's
+   nodes showed that its own intervals are equal when read at 0.82 to
+   0.83 V at tt, slow and fast and at 0.77 V at slow_cold, and that each
+   millivolt of read level moves A - B by 0.6 to 0.8 ps.
 
    Attempt 1, the low-trip buffer above (trip 0.70 V, weak lvt pull-up),
    ring headers 30 um and footers 24 um: 1.5, 62, 47 and 46 ps at tt,
@@ -117,11 +116,19 @@ Mirror scaled to the heavier ring
    10 um header. With the wider ring devices the copies became 5 and 2.5
    times I_dac, which centred the calibrated code near 16 with f(0) near
    0.68 GHz and f(31) near 1.3 GHz at every corner (range runs of the
-   schematic, ring of 30 um headers and 24 um footers). With the present
-   ring and buffer the calibrated codes are 12, 11, 14 and 20 at tt, slow,
-   fast and slow_cold (edges runs, nominal devices). A first attempt that only scaled the header copy branch to
-   0.21 of the input let ``vbp`` settle in 45 to 53 ns, over the 40 ns that
-   a code change gets, so the branch is back at half the input current.
+   schematic, ring of 30 um headers and 24 um footers). A first attempt
+   that only scaled the header copy branch to 0.21 of the input let
+   ``vbp`` settle in 45 to 53 ns, over the 40 ns that a code change gets,
+   so the branch is back at half the input current.
+
+Mirror narrowed for f(31)
+   With the 18 um footers of edge attempt 4 and the earlier mirror, a sweep
+   put f(31) at slow_cold at 1.12 GHz, under the 1.15 GHz limit. The mirror input and its
+   copy were narrowed (4.7 um and 2.35 um) and the header diode with them
+   (4.2 um), so both ring currents rose by about 15% at equal code. The
+   range bench then gave f(31) from 1.27 to 1.41 GHz and f(0) from 0.67 to
+   0.76 GHz, and the calibrated codes are 11, 10, 11 and 17 at tt, slow,
+   fast and slow_cold (``edges`` runs, nominal devices).
 
 Benches
 -------
@@ -142,6 +149,33 @@ Whole circuit stopped by a vanishing time step
    bench's sources and a resistive load on ``lock`` did not help, and
    neither did Gear integration. ``.option minbreak=1e-13`` in the
    calibrate deck did, and the run locked at 961.2 ns.
+
+Lock read on its own edge
+   The calibrate bench took the lowest ``lock`` level and the code bits'
+   range from ``t_lock``, the middle of ``lock``'s rising edge, so
+   ``lock_low`` read 0.99 V and the tt run gave ``locked = 0`` although the
+   ring had locked. The held levels are now read from 2 ns after
+   ``t_lock``, past both bridge edges; the tt run then gave ``locked = 1``.
+
+Start-up bound read two ways
+   At slow_cold, code 31, the start-up measurement found the settle point
+   with periods within 2% of the median of the last five, then held every
+   period from there to 2% of their mean. One period lay 2.0% off on one
+   reference and just inside on the other, and the run failed. The settle
+   point now moves on until both agree; a test holds that case.
+
+Start-up out of order at slow with the old buffer
+   With the attempt 1 buffer, the ring started at code 31 at slow, but
+   every buffered fall came two slots late (the buffer's slow pull-up at
+   ss and 85 C), so the start-up run failed on edge order. The buffer of
+   edge attempt 4 removed it; the ``startup`` runs now pass at every
+   corner.
+
+Design sweeps run without the kit's setting
+   The first sweeps ran ngspice without ``set ngbehavior=hsa``, which the
+   sign-off command writes into its ``.spiceinit`` for sky130. Frequencies
+   came out 5 to 10% lower than the range bench gave for the same netlist.
+   Every sweep figure in these notes was made again with the setting.
 
 Repeated time points in the waveform
    The measurement first refused any row whose time did not increase. With

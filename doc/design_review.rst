@@ -26,7 +26,7 @@ Findings on the plan
        4.2 times I_dac, operating point at tt). The buffer's first
        inverter reads the ring near 0.77 V at tt, the level where the
        ring's own intervals are equal, which sweeps of the ring nodes put
-       at 0.75 to 0.83 V over the corners rather than the plan's 0.6 V.
+       at 0.77 to 0.83 V over the corners rather than the plan's 0.6 V.
      - ``edges`` row at every corner, open (see finding 16). The model's
        interval figure comes with the model bench, which is not built
        yet.

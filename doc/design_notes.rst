@@ -249,3 +249,13 @@ Speed-up at equal supply current
    paper's factor of about 1.5 is for rings of equal sizing without
    current starving (A Large-Signal Analysis for a Ring Oscillator with
    Negative Skewed Delay, Sections 4 to 6).
+
+Pending row over a stretch row
+   The stretch row ``speedup`` was listed in ``signoff/pending`` as
+   ``seldro:spec:speedup``. signoff prints a stretch row that is missed as
+   a note, not as a failure, so nothing failed under that row and the CI
+   run of commit 932accc ended SIGNOFF FAIL ("nothing fails under the
+   pending row ... remove the row"). That commit had not been run through
+   the whole CI before it was submitted. The row now stands under the
+   project's own key ``speedup_stretch``, with no colon, so the unmet
+   stretch figure is still printed in the list.

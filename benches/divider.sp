@@ -1,4 +1,5 @@
 SELDRO TSPC divide-by-four testbench
+.include circuits/tspc_div4.sp
 .param freq=1g
 .param period={1/freq}
 .param tstart=3n
@@ -32,9 +33,9 @@ xdrive_bare clkin clk_bare vchain_bare driver
 vpd pdin 0 pwl(0 1.8 {tstart} 1.8 {tstart+0.1n} 0 {tstop} 0 {tstop+0.1n} 1.8)
 xbufpd pdin 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_2
 
-* divider under test, and the dummy held in reset
+* divider under test, and the dummy clock load
 xdiv clk_run div4 pd vdda 0 tspc_div4
-xdummy clk_dummy open vdummy vdummy 0 tspc_div4
+xdummy clk_dummy open vdummy 0 tspc_clock_input
 
 * div4 load
 xload div4 0 0 vlogic vlogic loadout sky130_fd_sc_hd__buf_2

@@ -1,5 +1,7 @@
 SELDRO frequency at the ends of the code range
 .include circuits/seldro.sp
+.include circuits/starve_mirror.sp
+.include circuits/current_dac.sp
 .include benches/fixture.sp
 .param code=0
 

@@ -1,6 +1,5 @@
 SELDRO speed-up of the skewed ring over a conventional ring
-.include circuits/nsd_ring.sp
-.include circuits/phase_buffer.sp
+.include circuits/seldro_core.sp
 .include circuits/starve_mirror.sp
 .include circuits/current_dac.sp
 .include benches/conventional_ring.sp

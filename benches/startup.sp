@@ -15,7 +15,7 @@ vpd pd_in 0 pwl(0 {vdd*hold} 2n {vdd*hold} 2.1n 0)
 
 * latch candidate
 * The clamps overwrite it within the first nanosecond when hold=1.
-.ic v(xdut.r0)={vdd} v(xdut.r1)=0 v(xdut.r2)=0 v(xdut.r3)=0 v(xdut.r4)={vdd}
+.ic v(xdut.xcore.r0)={vdd} v(xdut.xcore.r1)=0 v(xdut.xcore.r2)=0 v(xdut.xcore.r3)=0 v(xdut.xcore.r4)={vdd}
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)
 .tran 10p 70n

@@ -6,34 +6,34 @@
 .subckt nsd_ring r0 r1 r2 r3 r4 vbn vbp pd pd_b vdda vssa
 
 * stage 0
-xh0  h0 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ Ip 2.4 I_dac (op at tt, drain 0.5 V from VDD); wide so it stays saturated at 1.62 V and code 31
-xp0  r0 r2 h0 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt so header plus switch still lift r0 past 0.6 V at 1.62 V
-xn0  r0 r4 f0 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ full gate drive, so the footer and not the switch sets the fall
-xf0  f0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ In 4.2 I_dac (op at tt, drain at 0.5 V); Ip/In 0.58 sets the edge balance and keeps the reverse mode (Ip/In 0.7) out
+xh0  h0 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={header_w} l={header_l} ad={0.29*header_w} as={0.29*header_w} pd={2*header_w+0.58} ps={2*header_w+0.58} $ Ip 2.4 I_dac (op at tt, drain 0.5 V from VDD); wide so it stays saturated at 1.62 V and code 31
+xp0  r0 r2 h0 vdda sky130_fd_pr__pfet_01v8_lvt w={pswitch_w} l={pswitch_l} ad={0.29*pswitch_w} as={0.29*pswitch_w} pd={2*pswitch_w+0.58} ps={2*pswitch_w+0.58} $ lvt so header plus switch still lift r0 past 0.6 V at 1.62 V
+xn0  r0 r4 f0 vssa sky130_fd_pr__nfet_01v8 w={nswitch_w} l={nswitch_l} ad={0.29*nswitch_w} as={0.29*nswitch_w} pd={2*nswitch_w+0.58} ps={2*nswitch_w+0.58} $ full gate drive, so the footer and not the switch sets the fall
+xf0  f0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w={footer_w} l={footer_l} ad={0.29*footer_w} as={0.29*footer_w} pd={2*footer_w+0.58} ps={2*footer_w+0.58} $ In 4.2 I_dac (op at tt, drain at 0.5 V); Ip/In 0.58 sets the edge balance and keeps the reverse mode (Ip/In 0.7) out
 
 * stage 1
-xh1  h1 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as xh0
-xp1  r1 r3 h1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xp0
-xn1  r1 r0 f1 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xn0
-xf1  f1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as xf0
+xh1  h1 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={header_w} l={header_l} ad={0.29*header_w} as={0.29*header_w} pd={2*header_w+0.58} ps={2*header_w+0.58} $ as xh0
+xp1  r1 r3 h1 vdda sky130_fd_pr__pfet_01v8_lvt w={pswitch_w} l={pswitch_l} ad={0.29*pswitch_w} as={0.29*pswitch_w} pd={2*pswitch_w+0.58} ps={2*pswitch_w+0.58} $ as xp0
+xn1  r1 r0 f1 vssa sky130_fd_pr__nfet_01v8 w={nswitch_w} l={nswitch_l} ad={0.29*nswitch_w} as={0.29*nswitch_w} pd={2*nswitch_w+0.58} ps={2*nswitch_w+0.58} $ as xn0
+xf1  f1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w={footer_w} l={footer_l} ad={0.29*footer_w} as={0.29*footer_w} pd={2*footer_w+0.58} ps={2*footer_w+0.58} $ as xf0
 
 * stage 2
-xh2  h2 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as xh0
-xp2  r2 r4 h2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xp0
-xn2  r2 r1 f2 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xn0
-xf2  f2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as xf0
+xh2  h2 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={header_w} l={header_l} ad={0.29*header_w} as={0.29*header_w} pd={2*header_w+0.58} ps={2*header_w+0.58} $ as xh0
+xp2  r2 r4 h2 vdda sky130_fd_pr__pfet_01v8_lvt w={pswitch_w} l={pswitch_l} ad={0.29*pswitch_w} as={0.29*pswitch_w} pd={2*pswitch_w+0.58} ps={2*pswitch_w+0.58} $ as xp0
+xn2  r2 r1 f2 vssa sky130_fd_pr__nfet_01v8 w={nswitch_w} l={nswitch_l} ad={0.29*nswitch_w} as={0.29*nswitch_w} pd={2*nswitch_w+0.58} ps={2*nswitch_w+0.58} $ as xn0
+xf2  f2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w={footer_w} l={footer_l} ad={0.29*footer_w} as={0.29*footer_w} pd={2*footer_w+0.58} ps={2*footer_w+0.58} $ as xf0
 
 * stage 3
-xh3  h3 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as xh0
-xp3  r3 r0 h3 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xp0
-xn3  r3 r2 f3 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xn0
-xf3  f3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as xf0
+xh3  h3 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={header_w} l={header_l} ad={0.29*header_w} as={0.29*header_w} pd={2*header_w+0.58} ps={2*header_w+0.58} $ as xh0
+xp3  r3 r0 h3 vdda sky130_fd_pr__pfet_01v8_lvt w={pswitch_w} l={pswitch_l} ad={0.29*pswitch_w} as={0.29*pswitch_w} pd={2*pswitch_w+0.58} ps={2*pswitch_w+0.58} $ as xp0
+xn3  r3 r2 f3 vssa sky130_fd_pr__nfet_01v8 w={nswitch_w} l={nswitch_l} ad={0.29*nswitch_w} as={0.29*nswitch_w} pd={2*nswitch_w+0.58} ps={2*nswitch_w+0.58} $ as xn0
+xf3  f3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w={footer_w} l={footer_l} ad={0.29*footer_w} as={0.29*footer_w} pd={2*footer_w+0.58} ps={2*footer_w+0.58} $ as xf0
 
 * stage 4
-xh4  h4 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as xh0
-xp4  r4 r1 h4 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xp0
-xn4  r4 r3 f4 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xn0
-xf4  f4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as xf0
+xh4  h4 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={header_w} l={header_l} ad={0.29*header_w} as={0.29*header_w} pd={2*header_w+0.58} ps={2*header_w+0.58} $ as xh0
+xp4  r4 r1 h4 vdda sky130_fd_pr__pfet_01v8_lvt w={pswitch_w} l={pswitch_l} ad={0.29*pswitch_w} as={0.29*pswitch_w} pd={2*pswitch_w+0.58} ps={2*pswitch_w+0.58} $ as xp0
+xn4  r4 r3 f4 vssa sky130_fd_pr__nfet_01v8 w={nswitch_w} l={nswitch_l} ad={0.29*nswitch_w} as={0.29*nswitch_w} pd={2*nswitch_w+0.58} ps={2*nswitch_w+0.58} $ as xn0
+xf4  f4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w={footer_w} l={footer_l} ad={0.29*footer_w} as={0.29*footer_w} pd={2*footer_w+0.58} ps={2*footer_w+0.58} $ as xf0
 
 * power-down clamps
 * Hold 1, 0, 1, 0, 0 so that only stage 4 can move at release. One
@@ -43,13 +43,4 @@ xc1  r1 pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xc2  r2 pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static hold
 xc3  r3 pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static hold
 xc4  r4 pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static hold
-
-* wire estimates
-cw0  r0 vssa 3f
-cw1  r1 vssa 3f
-cw2  r2 vssa 3f
-cw3  r3 vssa 3f
-cw4  r4 vssa 3f
-cwn  vbn vssa 10f
-cwp  vbp vdda 10f
 .ends nsd_ring

@@ -19,22 +19,8 @@ xbdv div4 vssd vssd vccd vccd div4_out sky130_fd_sc_hd__buf_2
 xdac iref b0 b1 b2 b3 b4 pd idac vdda vssa current_dac
 xmir idac vbn vbp pd vdda vssa starve_mirror
 
-* ring and phase buffers
-xring r0 r1 r2 r3 r4 vbn vbp pd pd_b vdda vssa nsd_ring
-xbuf0 r0 ph0 vdda vssa phase_buffer
-xbuf1 r1 ph1 vdda vssa phase_buffer
-xbuf2 r2 ph2 vdda vssa phase_buffer
-xbuf3 r3 ph3 vdda vssa phase_buffer
-xbuf4 r4 ph4 vdda vssa phase_buffer
-
-* divider and its four dummy loads
-* The dummies are held in reset, so ph1 to ph4 see the same clock input
-* as ph0 without four more dividers running.
-xdiv ph0 div4 pd vdda vssa tspc_div4
-xdum1 ph1 open1 vdda vdda vssa tspc_div4
-xdum2 ph2 open2 vdda vdda vssa tspc_div4
-xdum3 ph3 open3 vdda vdda vssa tspc_div4
-xdum4 ph4 open4 vdda vdda vssa tspc_div4
+* ring, phase buffers and divider, drawn as one cell
+xcore vbn vbp pd pd_b ph0 ph1 ph2 ph3 ph4 div4 vdda vssa seldro_core
 
 * wire estimates
 cwb0 b0 vssa 2f

@@ -23,20 +23,20 @@ xn4 q clk e vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 xn5 e y vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xn4
 xnrstq q pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds q low in reset
 
-* wire estimates
-cw_x x vssa 0.5f
-cw_y y vssa 0.5f
-cw_q q vssa 1f
-
 .ends tspc_div4_toggle
+
+* Clock input inverter of the divider, also the dummy load on ph1 to ph4
+.subckt tspc_clock_input clk clkb vdda vssa
+xpi clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for equal edges into 6 fF
+xni clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, smallest load on the phase
+.ends tspc_clock_input
 
 .subckt tspc_div4 clk div4 pd vdda vssa
 
-* clock input inverter
-* The phase sees only this inverter, whose output swings the same way in
-* reset as when running, so the dummy loads its phase exactly like the divider.
-xpi clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for equal edges into 6 fF
-xni clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, smallest load on the phase
+* clock input
+* The phase sees only this inverter, so the four dummy loads are the same
+* subcircuit and load their phases exactly like the divider.
+xin clk clkb vdda vssa tspc_clock_input
 
 * first toggle, on the falling edge of clk
 xfirst clkb half pd vdda vssa tspc_div4_toggle
@@ -55,11 +55,5 @@ xpo1 quarterb quarter vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xno1 quarterb quarter vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xpo2 div4 quarterb vdda vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a buf_2 input and its wire
 xno2 div4 quarterb vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=2.18 ps=2.18 $ as in a kit inv_2
-
-* wire estimates
-cw_clk clk vssa 2f
-cw_clkb clkb vssa 1f
-cw_clk2 clk2 vssa 1f
-cw_div4 div4 vssa 5f
 
 .ends tspc_div4

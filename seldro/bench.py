@@ -95,65 +95,102 @@ def read_values(text: str, name: str) -> list[float]:
     return values
 
 
-def trim_search(corner: Corner, bits: int = 4, settle_ns: float = 45.0, periods: int = 8) -> tuple[int, list[tuple[int, float]]]:
-    """Binary search on the top bits with the analog blocks alone.
+BASE_UNITS = 33
+FIRST_TRIAL = 16
 
-    Each trial keeps its bit when the ring runs below 1.0 GHz, which is the
-    rule the logic applies to its count of 80. The ring is read after the
-    bias has had the 45 ns that a code change gets in the logic's SETTLE
-    state. The last trial bit is left
-    set, so with four bits the result is the code the logic starts from on
-    its load path, and with five it is the code the logic itself would keep.
-    One ngspice process runs every trial, so a mismatch sample keeps its
-    draw from trial to trial.
+
+def code_search(corner: Corner, settle_ns: float = 45.0, periods: int = 8) -> tuple[int, list[tuple[int, float]]]:
+    """Highest code at which the ring runs below 1.0 GHz, by stepping.
+
+    That is the code the logic keeps with its count of 80, for a ring whose
+    frequency rises with code. The first trial at code 16 gives an estimate
+    from the DAC's (N_base + code) current, and the search steps one code
+    at a time from there until the target lies between two neighbours. The
+    ring is read after the 45 ns that a code change gets in the logic's
+    SETTLE state. Each trial writes the phases to phases_CODE.txt, and one
+    ngspice process runs every trial, so a mismatch sample keeps its draw.
     """
-    top = 2 ** 4
-    lowest = 2 ** (5 - bits)
     stop_ns = settle_ns + (periods + 2) * 1.6
-    deck = corner.folder / "trim.sp"
-    lines = deck_preamble(corner, "SELDRO trim search") + [
-        f".param code={top}",
+    deck = corner.folder / "search.sp"
+    lines = deck_preamble(corner, "SELDRO code search") + [
+        f".param code={FIRST_TRIAL}",
         *code_sources(),
         "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
-        ".save v(ph0) v(vdda)",
+        ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(vdda)",
         f".tran 10p {stop_ns:.1f}n",
         ".control",
         "set num_threads=1",
-        f"let code = {top}",
-        f"let step = {top}",
-        f"while step > {lowest / 2}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"let target = {TARGET_HZ:g}",
+
+        f"let next = {FIRST_TRIAL}",
+        "let trials = 0",
+        "let lowcode = -1",
+        "let highcode = 32",
+        "let final = -1",
+        "while final < 0",
+        "  let code = next",
         "  alterparam code = $&code",
         "  reset",
         "  run",
+        "  let trials = trials + 1",
         "  let half = v(vdda)[0]/2",
         f"  meas tran t_first when v(ph0)=$&half rise=1 td={settle_ns}n",
         f"  meas tran t_last when v(ph0)=$&half rise={periods + 1} td={settle_ns}n",
         f"  let freq = {periods}/(t_last-t_first)",
+        "  set tag = \"$&code\"",
+        "  wrdata phases_{$tag}.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)",
         "  echo \"trial: $&code\"",
         "  echo \"trial_freq: $&freq\"",
-        f"  if freq >= {TARGET_HZ:g}",
-        "    let code = code - step",
+
+        # nearest codes known to run below and at or above the target
+        "  if freq < target",
+        "    let lowcode = max(lowcode, code)",
+        "    let next = code + 1",
+        "  else",
+        "    let highcode = min(highcode, code)",
+        "    let next = code - 1",
         "  end",
-        "  let step = step/2",
-        "  if step >= 1",
-        "    let code = code + step",
+        "  if highcode = lowcode + 1",
+        "    let final = lowcode",
+        "  end",
+        "  if lowcode = 31",
+        "    let final = 31",
+        "  end",
+        "  if highcode = 0",
+        "    let final = 0",
+        "  end",
+
+        # after the first trial, jump to the estimate from the DAC current
+        "  if trials = 1",
+        f"    let guess = floor(({BASE_UNITS} + code) * target / freq - {BASE_UNITS})",
+        "    let guess = max(min(guess, 31), 0)",
+        "    if guess <> code",
+        "      let next = guess",
+        "    end",
+        "  end",
+        "  if trials > 12",
+        "    let final = -2",
         "  end",
         "end",
-        "echo \"trim: $&code\"",
+        "echo \"search: $&final\"",
         ".endc",
         ".end",
     ]
     deck.write_text("\n".join(lines) + "\n")
-    text = run_ngspice(deck, corner.folder / "trim.log")
+    text = run_ngspice(deck, corner.folder / "search.log")
     codes = [int(round(value)) for value in read_values(text, "trial")]
     freqs = read_values(text, "trial_freq")
-    if len(codes) != bits or len(freqs) != bits:
-        raise BenchError(f"trim search ran {len(freqs)} of {bits} trials")
+    if len(codes) != len(freqs):
+        raise BenchError(f"code search printed {len(codes)} codes and {len(freqs)} frequencies")
     trials = list(zip(codes, freqs))
     for code, freq in trials:
-        say(f"trim trial code {code}: {freq / 1e9:.4f} GHz")
-    result = int(round(read_values(text, "trim")[-1]))
-    say(f"trim result code {result}")
+        say(f"trial code {code}: {freq / 1e9:.4f} GHz")
+    result = int(round(read_values(text, "search")[-1]))
+    if result < 0:
+        raise BenchError(f"code search found no bracket in {len(trials)} trials")
+    say(f"search result code {result}")
     return result, trials
 
 

@@ -113,8 +113,11 @@ def run() -> None:
         raise bench.BenchError(f"{VVP.relative_to(bench.ROOT)} is missing; run make rtl")
     bench.say(f"calibrate at {corner.name}, {corner.vdd} V, {corner.temp} C")
 
-    # trim search on bits 4 to 1
-    trim, _ = bench.trim_search(corner, bits=4)
+    # code search with the analog blocks alone
+    # The load path starts from {trim[4:1], 1}, so the logic's own decision
+    # on bit 0 is the one made in the whole circuit.
+    code, _ = bench.code_search(corner)
+    trim = code | 1
 
     # whole circuit with the logic deciding bit 0
     # Without the extra window the logic locks 27 reference cycles after

@@ -5,7 +5,9 @@ from __future__ import annotations
 from seldro import bench, measure
 
 SETTLE_NS = 45.0
-PERIODS = 8
+
+# read levels printed beside the mid-supply figure, as a fraction of vdd
+SIDE_LEVELS = (0.4, 0.6)
 
 
 def run() -> None:
@@ -13,33 +15,21 @@ def run() -> None:
     sample = f", mismatch seed {corner.seed}" if corner.seed else ""
     bench.say(f"edges at {corner.name}, {corner.vdd} V, {corner.temp} C{sample}")
 
-    # full search on all five bits, as the logic would keep it
-    code, _ = bench.trim_search(corner, bits=5)
+    # search as the logic would keep the code; each trial keeps its phases
+    code, _ = bench.code_search(corner, settle_ns=SETTLE_NS)
 
     # ten buffered edges at the calibrated code
-    stop_ns = SETTLE_NS + (PERIODS + 2) * 1.6
-    deck = corner.folder / "edges.sp"
-    lines = bench.deck_preamble(corner, "SELDRO buffered edges") + [
-        f".param code={code}",
-        *bench.code_sources(),
-        "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
-        ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)",
-        f".tran 10p {stop_ns:.1f}n",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)",
-        ".endc",
-        ".end",
-    ]
-    deck.write_text("\n".join(lines) + "\n")
-    bench.run_ngspice(deck, corner.folder / "edges.log")
-    result = measure.measure_file(corner.folder / "phases.txt", vdd=corner.vdd, start=SETTLE_NS * 1e-9)
-
+    phases = corner.folder / f"phases_{code}.txt"
+    waveform = measure.read_wrdata(phases)
+    result = measure.measure(waveform, corner.vdd, start=SETTLE_NS * 1e-9)
     for index, interval in enumerate(result.intervals):
         bench.say(f"interval {index}: {interval * 1e12:.1f} ps")
+
+    # the same edges read by a column whose level is off mid-supply
+    for level in SIDE_LEVELS:
+        side = measure.measure(waveform, corner.vdd, start=SETTLE_NS * 1e-9, level=level)
+        bench.figure(f"interval_error_{round(level * 100)}pct_ps", side.interval_error * 1e12)
+
     bench.figure("code", code)
     bench.figure("freq_ghz", result.frequency / 1e9)
     bench.figure("interval_error_ps", result.interval_error * 1e12)

@@ -188,18 +188,20 @@ def parse_wrdata(text: str, phases=PHASES, columns=None) -> Waveform:
     return Waveform(table[:, 0].copy(), table[:, picked].T.copy(), tuple(bare_name(phase) for phase in phases))
 
 
-def find_edges(time, voltage, vdd: float, hysteresis: float | None = None):
-    """Rising and falling crossings of vdd/2, linearly interpolated.
+def find_edges(time, voltage, vdd: float, hysteresis: float | None = None, level: float = 0.5):
+    """Rising and falling crossings of level times vdd, linearly interpolated.
 
     A crossing counts only once the signal has gone past the band of
-    +/- hysteresis around vdd/2, and the last crossing inside the band is
-    taken as the edge time.
+    +/- hysteresis around that threshold, and the last crossing inside the
+    band is taken as the edge time.
     """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
+    if not 0.1 <= level <= 0.9:
+        raise MeasureError(f"read level must lie between 0.1 and 0.9 of vdd, got {level}")
     if hysteresis is None:
         hysteresis = 0.05 * vdd
-    middle = 0.5 * vdd
+    middle = level * vdd
 
     # classify samples outside the band
     state = np.zeros(voltage.size, dtype=np.int8)
@@ -227,12 +229,12 @@ def find_edges(time, voltage, vdd: float, hysteresis: float | None = None):
 
 def measure(waveform: Waveform, vdd: float, start: float = 0.0, periods: int | None = None,
             min_periods: int = 3, tolerance: float = 0.05,
-            hysteresis: float | None = None) -> Measurement:
+            hysteresis: float | None = None, level: float = 0.5) -> Measurement:
     if len(waveform.voltages) != 5:
         raise MeasureError(f"expected 5 phases, got {len(waveform.voltages)}")
     if not vdd > 0:
         raise MeasureError(f"vdd must be positive, got {vdd}")
-    if hysteresis is not None and not 0 <= hysteresis < 0.5 * vdd:
+    if hysteresis is not None and not 0 <= hysteresis < min(level, 1 - level) * vdd:
         raise MeasureError(f"hysteresis must lie between 0 and vdd/2, got {hysteresis}")
     if min_periods < 1:
         raise MeasureError(f"min_periods must be at least 1, got {min_periods}")
@@ -243,7 +245,7 @@ def measure(waveform: Waveform, vdd: float, start: float = 0.0, periods: int | N
     # collect edges after start
     events = []
     for phase, voltage in enumerate(waveform.voltages):
-        rising, falling = find_edges(waveform.time, voltage, vdd, hysteresis)
+        rising, falling = find_edges(waveform.time, voltage, vdd, hysteresis, level)
         events += [(t, phase, True) for t in rising if t >= start]
         events += [(t, phase, False) for t in falling if t >= start]
     events.sort()

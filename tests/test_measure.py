@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from seldro.measure import (
+    Waveform,
     MeasureError,
     find_edges,
     measure,
@@ -334,3 +335,44 @@ def test_generator_repeats_exactly(tmp_path, make_measure_cases):
     assert names == sorted(path.name for path in second.iterdir())
     for name in names:
         assert (first / name).read_bytes() == (second / name).read_bytes(), name
+
+
+# read level away from half the supply
+
+def ramp_ring(period, rise, fall, periods=8, step=1 * PS):
+    """Five phases with linear edges whose mid-supply crossings sit exactly T/10 apart."""
+    end = (periods + 1) * period
+    time = np.arange(0, end, step)
+    voltages = []
+    for phase in range(5):
+        points_t, points_v = [0.0], []
+        up_first = phase % 2 == 0
+        points_v.append(0.0 if up_first else VDD)
+        for cycle in range(periods + 1):
+            for slot in (phase, phase + 5):
+                centre = 0.2 * period + cycle * period + slot * period / 10
+                rising = slot % 2 == 0
+                width = rise if rising else fall
+                low, high = (0.0, VDD) if rising else (VDD, 0.0)
+                points_t += [centre - width / 2, centre + width / 2]
+                points_v += [low, high]
+        voltages.append(np.interp(time, points_t, points_v))
+    return Waveform(time, np.array(voltages), ("ph0", "ph1", "ph2", "ph3", "ph4"))
+
+
+@pytest.mark.parametrize("level", [0.4, 0.6, 0.5])
+def test_read_level_moves_rise_to_fall_intervals(level):
+    # A rising edge read below mid-supply comes early and a falling edge late.
+    period, rise, fall = 1000 * PS, 200 * PS, 100 * PS
+    result = measure(ramp_ring(period, rise, fall), VDD, start=0.5 * period, level=level)
+    shift = (0.5 - level) * (rise + fall)
+    want = np.array([period / 10 + (shift if slot % 2 == 0 else -shift) for slot in range(10)])
+    print(f"level {level}: intervals {[round(x / PS, 2) for x in result.intervals]}")
+    assert result.period == pytest.approx(period, rel=1e-6)
+    assert np.max(np.abs(np.array(result.intervals) - want)) < ACCURACY
+    assert result.interval_error == pytest.approx(abs(shift), abs=ACCURACY)
+
+
+def test_read_level_out_of_range_fails():
+    with pytest.raises(MeasureError):
+        measure(ramp_ring(1000 * PS, 200 * PS, 100 * PS), VDD, level=0.95)

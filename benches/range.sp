@@ -20,11 +20,19 @@ vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 set num_threads=1
 
 * code 0
+* A ring that stops reads as 0 GHz, so the search measures may fail.
 run
 let half = v(vdda)[0]/2
+let t_first = -1
+let t_last = -1
 meas tran t_first when v(ph0)=$&half rise=1 td=30n
 meas tran t_last when v(ph0)=$&half rise=9 td=30n
-let f_code0_ghz = 8/(t_last-t_first)/1e9
+let f_code0_ghz = 0
+if t_first > 0
+  if t_last > t_first
+    let f_code0_ghz = 8/(t_last-t_first)/1e9
+  end
+end
 echo "f_code0_ghz = $&f_code0_ghz"
 
 * code 31
@@ -32,9 +40,16 @@ alterparam code=31
 reset
 run
 let half = v(vdda)[0]/2
+let t_first = -1
+let t_last = -1
 meas tran t_first when v(ph0)=$&half rise=1 td=30n
 meas tran t_last when v(ph0)=$&half rise=9 td=30n
-let f_code31_ghz = 8/(t_last-t_first)/1e9
+let f_code31_ghz = 0
+if t_first > 0
+  if t_last > t_first
+    let f_code31_ghz = 8/(t_last-t_first)/1e9
+  end
+end
 echo "f_code31_ghz = $&f_code31_ghz"
 .endc
 .end

@@ -3,7 +3,7 @@ SELDRO speed-up of the skewed ring over a conventional ring
 .include circuits/starve_mirror.sp
 .include circuits/current_dac.sp
 .include benches/conventional_ring.sp
-.param code=8 other=8
+.param code=0 other=0
 
 * supplies
 * Each ring has its own source, so its supply current is read alone.
@@ -69,7 +69,7 @@ cpc4 pc4 0 20f
 .control
 set num_threads=1
 
-* skewed ring at code 8
+* skewed and conventional rings at code 0
 * Results are kept in shell variables, which outlive each run's plot.
 run
 let half = v(vdda)[0]/2
@@ -80,42 +80,59 @@ let skew_freq = 8/(tb-ta)
 let skew_amps = -skew_current
 set skew_freq = "$&skew_freq"
 set skew_amps = "$&skew_amps"
-echo "skew ring: $skew_freq Hz at $skew_amps A"
+meas tran tc when v(pc0)=$&half rise=1 td=25n
+meas tran td when v(pc0)=$&half rise=9 td=25n
+let conv0_freq = 8/(td-tc)
+let ratio_equal_code = $skew_freq / conv0_freq
+echo "skew ring, code 0: $skew_freq Hz at $skew_amps A"
+echo "conventional ring, code 0: $&conv0_freq Hz"
+echo "ratio_equal_code = $&ratio_equal_code"
 
-* conventional ring from code 8 up to equal supply current
-set other = 8
+* conventional ring from code 31 down, until it draws no more than the skewed ring
+set other = 31
 set last_freq = 0
 set last_amps = 0
 set conv_freq = 0
 set conv_amps = 0
-while $other < 32
+while $other >= 0
   alterparam other = $other
   reset
   run
   let half = v(vdda)[0]/2
-  meas tran ta when v(pc0)=$&half rise=1 td=25n
-  meas tran tb when v(pc0)=$&half rise=9 td=25n
-  meas tran conv_current avg i(vconv) from=$&ta to=$&tb
-  let freq = 8/(tb-ta)
+  meas tran tc when v(pc0)=$&half rise=1 td=25n
+  meas tran td when v(pc0)=$&half rise=9 td=25n
+  meas tran conv_current avg i(vconv) from=$&tc to=$&td
+  let freq = 8/(td-tc)
   let amps = -conv_current
   set last_freq = "$conv_freq"
   set last_amps = "$conv_amps"
   set conv_freq = "$&freq"
   set conv_amps = "$&amps"
   echo "conventional ring, code $other: $conv_freq Hz at $conv_amps A"
-  if $conv_amps >= $skew_amps
+  if $conv_amps <= $skew_amps
     break
   end
-  let next = $other + 4
+  let next = $other - 4
   set other = "$&next"
 end
 
-* interpolate to equal current
-* Past code 31 the last two points are extrapolated.
-let slope = ($conv_freq - $last_freq)/($conv_amps - $last_amps)
-let equal_freq = $conv_freq + slope*($skew_amps - $conv_amps)
-let ratio = $skew_freq / equal_freq
-echo "conventional ring at equal current: $&equal_freq Hz"
+* equal current inside both rings' ranges
+* When the conventional ring at code 31 still draws less than the skewed
+* ring at code 0, there is no such point, and the ratio printed is the
+* upper bound f_skew(0) / f_conv(31): the conventional ring would need
+* more current, and so run faster, to draw as much.
+if $other = 31
+  let ratio = $skew_freq / $conv_freq
+  let bound = 1
+  echo "no equal-current point inside the code range; ratio is an upper bound"
+else
+  let slope = ($last_freq - $conv_freq)/($last_amps - $conv_amps)
+  let equal_freq = $conv_freq + slope*($skew_amps - $conv_amps)
+  let ratio = $skew_freq / equal_freq
+  let bound = 0
+  echo "conventional ring at equal current: $&equal_freq Hz"
+end
 echo "ratio = $&ratio"
+echo "ratio_is_bound = $&bound"
 .endc
 .end

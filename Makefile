@@ -2,22 +2,40 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/seldro.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic synth-check test calibrate bench signoff clean
+.PHONY: all rtl logic synth-check test calibrate bench signoff clean layout layout-check
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
 
+CORE_SOURCES := circuits/seldro_core.sp circuits/nsd_ring.sp circuits/phase_buffer.sp circuits/tspc_div4.sp
+
+# drawn core
+layout: build/gds/seldro_core.gds
+
+build/gds/seldro_core.gds: layout/seldro_core.py $(CORE_SOURCES)
+	$(KLAYOUT_PYTHON) layout/seldro_core.py
+
+# layout picture for the documents
+doc/seldro_core_layout.png: build/gds/seldro_core.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py
+
+# extraction, the LVS match and the ring node capacitance spread
+layout-check: build/gds/seldro_core.gds
+	$(SIGNOFF) extract signoff/seldro_core.toml seldro_core
+	$(KLAYOUT_PYTHON) layout/seldro_core.py --capacitance
+
 # whole circuit at one corner, calibrating with the logic in d_cosim
-calibrate: rtl
+calibrate: rtl layout
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner $(CORNER)
 
 # any one bench while designing (make bench BENCH=edges CORNER=slow)
-bench: rtl
+bench: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # measurement tests and the logic testbench
@@ -26,7 +44,7 @@ test: rtl
 	$(MAKE) -s logic
 
 # every check of every configuration
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff: $$config"; \

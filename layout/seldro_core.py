@@ -1,0 +1,774 @@
+# SELDRO core layout
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "circuits" / "seldro_core.sp"
+GDS = ROOT / "build" / "gds" / "seldro_core.gds"
+EXTRACTED = ROOT / "build" / "extracted" / "seldro_core.spice"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+}
+
+# drawing rules and sizes, in um
+SD = 0.29            # source or drain column, contact plus 0.055 to each gate
+CUT = 0.17           # licon and mcon
+BAR_GAP = 0.17       # diffusion edge to gate contact bar, keeps licon 0.25 from pdiff
+BAR = 0.33           # gate contact bar height
+STRAP = 0.29         # met1 strap height
+M2W = 0.14           # met2 line width; via pads are wider
+M3W = 0.33           # met3 track width, encloses via2
+M3S = 0.30
+FINGER_MAX = 5.0     # ring switches
+TALL_FINGER_MAX = 16.0   # headers and footers: narrow for a short pitch, short enough for the latch-up rule
+BUFFER_FINGER_MAX = 2.0
+STUB_STEP = 0.53     # met2 stub to shield, centre to centre
+H_GAP = 0.2          # diffusion to the strap shared by a stacked pair
+SHARED = 1.05        # diffusion to diffusion across a shared strap, contacts in two rows
+ROW_GAP = 1.5        # diffusion to diffusion across facing gate bars
+DIVIDER_SLOT = 1.6
+BUNDLE_SPACE = 0.30  # met3 node track to shield
+SPREAD_LIMIT = 1.0   # percent, between the five extracted ring node capacitances
+
+
+# Read the schematic
+
+def parse_spice(path, params=None, subckts=None):
+    params = {} if params is None else params
+    subckts = {} if subckts is None else subckts
+    current = None
+    lines = []
+    for raw in path.read_text().splitlines():
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s]+)", line[6:]):
+                params[name] = float(evaluate(value, params))
+        elif keyword == ".subckt":
+            current = subckts[words[1]] = {"ports": words[2:], "items": []}
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x") and current is not None:
+            values = dict(re.findall(r"(\w+)=(\{[^}]*\}|[^\s]+)", line))
+            nets = [word for word in words[1:] if "=" not in word]
+            current["items"].append((words[0], nets[:-1], nets[-1], values))
+        elif keyword == ".include":
+            parse_spice(path.parent / words[1].strip("'\""), params, subckts)
+        elif keyword not in (".end", ".option", ".options"):
+            raise SystemExit(f"unparsed line in {path.name}: {line}")
+    return params, subckts
+
+
+def evaluate(text, params):
+    text = text.strip("{}")
+    return eval(text, {"__builtins__": {}}, dict(params))
+
+
+def flatten(subckts, params, name, prefix="", nets=None):
+    ports = subckts[name]["ports"]
+    mapping = dict(zip(ports, nets or ports))
+    devices = []
+    for instance, pins, model, values in subckts[name]["items"]:
+        path = f"{prefix}{instance}"
+        local = [mapping.get(pin, f"{prefix}{pin}") for pin in pins]
+        if model in subckts:
+            devices += flatten(subckts, params, model, path + ".", local)
+        elif model.startswith("sky130_fd_pr__"):
+            w, l = (round(evaluate(values[key], params), 4) for key in ("w", "l"))
+            devices.append({"name": path, "d": local[0], "g": local[1], "s": local[2], "b": local[3],
+                            "model": model.split("__")[1], "w": w, "l": l})
+        else:
+            raise SystemExit(f"unknown model {model} in {path}")
+    return devices
+
+
+# Shapes
+
+def snap(value):
+    return int(round(value * 200)) * 5
+
+
+def grid(value):
+    return snap(value) / 1000
+
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("seldro_core")
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.index[layer]).insert(db.Box(snap(x1), snap(y1), snap(x2), snap(y2)))
+        return (x1, y1, x2, y2)
+
+    def centred(self, layer, x, y, width, height):
+        x, y = grid(x), grid(y)
+        return self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + "_label"]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+
+    def region(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.index[layer]))
+
+    def mcon(self, x, y):
+        self.centred("mcon", x, y, CUT, CUT)
+        return self.centred("met1", x, y, 0.29, 0.29)
+
+    def via1(self, x, y):
+        self.centred("via", x, y, 0.15, 0.15)
+        self.centred("met1", x, y, 0.26, 0.32)
+        return self.centred("met2", x, y, 0.26, 0.32)
+
+    def via2(self, x, y):
+        self.centred("via2", x, y, 0.2, 0.2)
+        self.centred("met2", x, y, 0.28, 0.37)
+        return self.centred("met3", x, y, M3W, M3W)
+
+    def stack(self, x, y):
+        self.mcon(x, y)
+        return self.via1(x, y)
+
+    def li_contacts(self, x1, x2, y):
+        """Licons along a horizontal li strip, 0.08 clear of its ends."""
+        count = int((x2 - x1 - 0.16 - CUT + 1e-6) // 0.34) + 1
+        start = (x1 + x2) / 2 - (count - 1) * 0.34 / 2
+        for index in range(count):
+            self.centred("licon", start + index * 0.34, y, CUT, CUT)
+
+    def hline(self, layer, x1, x2, y, width):
+        y = grid(y)
+        return self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width):
+        x = grid(x)
+        return self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def fingers(width, limit, even):
+    count = max(1, math.ceil(width / limit - 1e-9))
+    if even:
+        count = max(2, count + count % 2)
+    finger = round(width / count * 200) / 200
+    if abs(finger * count - width) > 0.002 * width:
+        raise SystemExit(f"width {width} can't be split into {count} fingers on the 5 nm grid")
+    return count, finger
+
+
+class Device:
+    """A straight multi-finger MOS with a gate contact bar on one side.
+
+    Columns alternate between role 'a' (outer ends) and 'b'. With dummies,
+    one extra finger at each end has its gate and its outer column on role
+    'a', so it is a shorted dummy whenever 'a' is a supply.
+    """
+
+    def __init__(self, canvas, x0, y0, width, length, count, kind, lvt, gate_side, dummies=False):
+        x0, y0 = grid(x0), grid(y0)
+        self.canvas, self.x0, self.y0, self.w, self.l = canvas, x0, y0, width, length
+        self.kind, self.gate_side, self.dummies = kind, gate_side, dummies
+        total = count + 2 * dummies
+        self.width = (total + 1) * SD + total * length
+        self.y1 = y0 + width
+        self.columns = [x0 + SD / 2 + index * (SD + length) for index in range(total + 1)]
+        self.roles = []
+        for index in range(total + 1):
+            real = index - dummies
+            self.roles.append("a" if real < 0 or real > count or real % 2 == 0 else "b")
+        self.gates = [x0 + SD + index * (SD + length) for index in range(total)]
+        real_gates = self.gates[dummies:total - dummies]
+        self.sign = 1 if gate_side == "top" else -1
+        edge = self.y1 if gate_side == "top" else y0
+        outer_edge = y0 if gate_side == "top" else self.y1
+        self.gate_edge, self.outer_edge = edge, outer_edge
+
+        # diffusion and fingers
+        canvas.box("diff", x0, y0, x0 + self.width, self.y1)
+        bar_near = edge + self.sign * BAR_GAP
+        bar_far = bar_near + self.sign * BAR
+        self.gate_y = bar_near + self.sign * BAR / 2
+        for index, gx in enumerate(self.gates):
+            dummy = index < dummies or index >= total - dummies
+            top = bar_far if not dummy else edge + self.sign * 0.13
+            bottom = outer_edge - self.sign * (0.13 if not dummy else BAR_GAP)
+            canvas.box("poly", gx, bottom, gx + length, top)
+        bar_x1, bar_x2 = real_gates[0], real_gates[-1] + length
+        if bar_x2 - bar_x1 < BAR:
+            middle = (bar_x1 + bar_x2) / 2
+            bar_x1, bar_x2 = middle - BAR / 2, middle + BAR / 2
+        canvas.box("poly", bar_x1, bar_near, bar_x2, bar_far)
+        canvas.li_contacts(bar_x1, bar_x2, self.gate_y)
+        canvas.box("npc", bar_x1 - 0.02, self.gate_y - CUT / 2 - 0.1, bar_x2 + 0.02, self.gate_y + CUT / 2 + 0.1)
+        self.bar = (bar_x1, bar_x2)
+        self.gate_li = canvas.hline("li", bar_x1, bar_x2, self.gate_y, CUT)
+        if lvt:
+            canvas.box("lvtn", x0 - 0.18, y0 - 0.18, x0 + self.width + 0.18, self.y1 + 0.18)
+
+        # source and drain contacts
+        count_y = int((width - 0.12 - CUT + 1e-6) // 0.34) + 1
+        start = grid(y0 + width / 2 - (count_y - 1) * 0.34 / 2)
+        self.contact_y = (start - CUT / 2, start + (count_y - 1) * 0.34 + CUT / 2)
+        for cx in self.columns:
+            for index in range(count_y):
+                canvas.centred("licon", cx, start + index * 0.34, CUT, CUT)
+            canvas.vline("li", cx, self.contact_y[0] - 0.085, self.contact_y[1] + 0.085, CUT)
+
+        # dummy gates tied to their outer column, on the outer side
+        if dummies:
+            pad_near = outer_edge - self.sign * BAR_GAP
+            pad_y = pad_near - self.sign * BAR / 2
+            for gx, cx, outward in ((self.gates[0], self.columns[0], -1), (self.gates[-1], self.columns[-1], 1)):
+                pad_w = max(length, BAR)
+                px1 = gx if outward > 0 else gx + length - pad_w
+                canvas.box("poly", px1, pad_near, px1 + pad_w, pad_near - self.sign * BAR)
+                middle = px1 + pad_w / 2
+                canvas.centred("licon", middle, pad_y, CUT, CUT)
+                canvas.centred("npc", middle, pad_y, CUT + 0.2, CUT + 0.2)
+                canvas.box("li", cx - CUT / 2, self.outer_cut(), cx + CUT / 2, pad_y - self.sign * CUT / 2)
+                canvas.box("li", min(cx, middle) - CUT / 2 - 0.08, pad_y - CUT / 2,
+                           max(cx, middle) + CUT / 2 + 0.08, pad_y + CUT / 2)
+
+    def outer_cut(self):
+        return self.contact_y[0] if self.gate_side == "top" else self.contact_y[1]
+
+    def columns_of(self, role):
+        return [cx for cx, r in zip(self.columns, self.roles) if r == role]
+
+    def inner(self, role, x_extend=()):
+        """Met1 strap over the diffusion joining every column of one role."""
+        xs = self.columns_of(role)
+        y = (self.y0 + self.y1) / 2
+        for cx in xs:
+            self.canvas.mcon(cx, y)
+        self.canvas.hline("met1", min(xs + list(x_extend)) - 0.145, max(xs + list(x_extend)) + 0.145, y, STRAP)
+        return y
+
+    def outer(self, role, gap):
+        """Met1 strap beside the diffusion, opposite the gate bar, joining one role."""
+        xs = self.columns_of(role)
+        near = self.outer_edge - self.sign * gap
+        y = near - self.sign * STRAP / 2
+        for cx in xs:
+            self.canvas.box("li", cx - CUT / 2, self.outer_cut(), cx + CUT / 2, y - self.sign * CUT / 2)
+            self.canvas.mcon(cx, y)
+        self.strap = self.canvas.hline("met1", min(xs) - 0.145, max(xs) + 0.145, y, STRAP)
+        return y
+
+    def tie(self, supply_y):
+        """Gate and drains onto the supply of the outer columns, for a dummy copy."""
+        x = self.columns[0]
+        self.inner("b", [x])
+        self.gate_reach(x)
+        self.canvas.mcon(x, self.gate_y)
+        self.canvas.vline("met1", x, self.gate_y, supply_y, STRAP)
+
+    def to_tap(self, role, tap_y):
+        """Li from every column of one role to a tap strip beside the diffusion."""
+        for cx in self.columns_of(role):
+            self.canvas.box("li", cx - CUT / 2, self.outer_cut(), cx + CUT / 2, tap_y)
+
+    def gate_reach(self, x):
+        """Stretch the gate li to reach x, for a contact there."""
+        x1, x2 = min(self.gate_li[0], x - 0.165), max(self.gate_li[2], x + 0.165)
+        self.gate_li = self.canvas.hline("li", x1, x2, self.gate_y, CUT)
+        return self.gate_y
+
+
+def join_straps(canvas, upper, lower):
+    """Fill between two outer straps of one net, whose contacts sit in two rows."""
+    x1 = max(upper.strap[0], lower.strap[0])
+    x2 = min(upper.strap[2], lower.strap[2])
+    canvas.box("met1", x1, lower.strap[3], x2, upper.strap[1])
+
+
+def tap_rail(canvas, kind, x1, x2, y):
+    """Tap strip under a met1 rail, centred at y."""
+    canvas.box("tap", x1, y - 0.205, x2, y + 0.205)
+    canvas.box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    canvas.li_contacts(x1 + 0.04, x2 - 0.04, y)
+    canvas.hline("li", x1 + 0.04, x2 - 0.04, y, CUT)
+    count = int((x2 - x1 - 0.6) // 0.36) + 1
+    for index in range(count):
+        canvas.centred("mcon", x1 + 0.3 + index * 0.36, y, CUT, CUT)
+    canvas.hline("met1", x1, x2, y, 0.48)
+    return y
+
+
+def implant(canvas, kind, x1, y1, x2, y2):
+    canvas.box("psdm" if kind == "p" else "nsdm", x1, y1, x2, y2)
+
+
+# Floorplan
+
+def build():
+    params, subckts = parse_spice(SCHEMATIC)
+    devices = {device["name"]: device for device in flatten(subckts, params, "seldro_core")}
+    print(f"layout: {len(devices)} devices read from {SCHEMATIC.relative_to(ROOT)}")
+
+    drawn = set()
+
+    def spec(name):
+        device = devices[name]
+        drawn.add(name)
+        return device, ("p" if device["model"].startswith("pfet") else "n"), device["model"].endswith("_lvt")
+
+    # each copy is drawn from one size, so its copies must agree
+    def same(names):
+        found = [spec(name) for name in names]
+        sizes = {(device["model"], device["w"], device["l"]) for device, _, _ in found}
+        if len(sizes) != 1:
+            raise SystemExit(f"{', '.join(names)} differ: {sizes}")
+        return found[0][0]
+
+    def island_width(count, length, dummies=False):
+        total = count + 2 * dummies
+        return (total + 1) * SD + total * length
+
+    # sizes from the schematic
+    stage = [{role: spec(f"xring.x{role}{k}") for role in ("h", "p", "n", "f", "c")} for k in range(5)]
+    header, pswitch, nswitch, footer = (same([f"xring.x{role}{k}" for k in range(5)]) for role in "hpnf")
+    header_n, header_w = fingers(header["w"], TALL_FINGER_MAX, True)
+    footer_n, footer_w = fingers(footer["w"], TALL_FINGER_MAX, True)
+    pswitch_n, pswitch_w = fingers(pswitch["w"], FINGER_MAX, True)
+    nswitch_n, nswitch_w = fingers(nswitch["w"], FINGER_MAX, True)
+    clamp_p = same([f"xring.xc{k}" for k in range(5) if stage[k]["c"][1] == "p"])
+    clamp_n = same([f"xring.xc{k}" for k in range(5) if stage[k]["c"][1] == "n"])
+    buffer = {role: same([f"xbuf{k}.x{role}" for k in range(5)]) for role in ("p1", "n1", "p2", "n2")}
+    clock_inputs = ["xdiv.xin"] + [f"xload{k}" for k in range(1, 5)]
+    ci_p = same([f"{name}.xpi" for name in clock_inputs])
+    ci_n = same([f"{name}.xni" for name in clock_inputs])
+    buffer_fingers = {role: fingers(buffer[role]["w"], BUFFER_FINGER_MAX, False) for role in buffer}
+    second_w = max(island_width(buffer_fingers[r][0], buffer[r]["l"]) for r in ("p2", "n2"))
+
+    step = STUB_STEP
+    x_mid_stub, x_a, x_c = -4 * step, -2 * step, 2 * step
+    shields = (-3 * step, -step, step, 3 * step)
+    pitch = max(island_width(header_n, header["l"], True) + 0.8, island_width(footer_n, footer["l"], True) + 0.8,
+                island_width(pswitch_n, pswitch["l"]) + 1.6, island_width(nswitch_n, nswitch["l"]) + 1.6,
+                8 * step, second_w + 2.2)
+    pitch = math.ceil(pitch * 50) / 50
+    print(f"layout: stage pitch {pitch:.2f} um; fingers: header {header_n} x {header_w}, "
+          f"PMOS switch {pswitch_n} x {pswitch_w}, NMOS switch {nswitch_n} x {nswitch_w}, "
+          f"footer {footer_n} x {footer_w}")
+
+    canvas = Canvas()
+    x_vdda, x_vssa, x_pd, x_labels = 0.0, 0.8, 1.6, 2.6
+    first_column = 4.2 + pitch
+    centres = [first_column + pitch / 2 + k * pitch for k in range(5)]
+    dummy_centres = [centres[0] - pitch, centres[-1] + pitch]
+    x_left, x_right = first_column - pitch - 0.3, centres[-1] + 1.5 * pitch + 0.3
+
+    # ring P section, down from the vdda rail
+    y_vdda = 0.0
+    tap_rail(canvas, "n", x_left, x_right, y_vdda)
+    y_vbp = y_vdda - 0.55
+    header_top = y_vbp - (CUT / 2 + 0.08 + BAR_GAP)
+    headers = []
+    for xc in [dummy_centres[0]] + centres + [dummy_centres[1]]:
+        width = island_width(header_n, header["l"], True)
+        headers.append(Device(canvas, xc - width / 2, header_top - header_w, header_w, header["l"],
+                              header_n, "p", True, "top", dummies=True))
+    pswitch_top = header_top - header_w - SHARED
+    pswitches = []
+    for xc in [dummy_centres[0]] + centres + [dummy_centres[1]]:
+        width = island_width(pswitch_n, pswitch["l"])
+        pswitches.append(Device(canvas, xc - width / 2, pswitch_top - pswitch_w, pswitch_w, pswitch["l"],
+                                pswitch_n, "p", True, "bottom"))
+    pswitch_gate = pswitches[0].gate_y
+    for index, device in enumerate(headers):
+        device.inner("a")
+        for cx in (device.columns[1], device.columns[-2]):
+            canvas.vline("met1", cx, (device.y0 + device.y1) / 2, y_vdda, STRAP)
+        if index in (0, len(headers) - 1):
+            device.tie(y_vdda)
+        else:
+            device.outer("b", H_GAP)
+    x_bias_label = centres[-1] + pitch / 2
+    canvas.hline("li", headers[1].bar[0], x_bias_label + 0.2, y_vbp, CUT)
+    for index, device in enumerate(pswitches):
+        device.outer("a", H_GAP)
+        if index in (0, len(pswitches) - 1):
+            device.tie((headers[index].y0 + headers[index].y1) / 2)
+        else:
+            device.inner("b")
+            join_straps(canvas, headers[index], device)
+
+    # local rows: first buffer inverter and power-down clamps beside the node stub
+    y_local_vdda = pswitch_gate - 0.6
+    local_p_top = y_local_vdda - 0.205 - 0.3
+    firsts, clamps = {}, {}
+    sites = list(enumerate(centres)) + [("left", dummy_centres[0]), ("right", dummy_centres[1])]
+    for k, xc in sites:
+        device, kind, lvt = spec("xbuf0.xp1")
+        count, finger = buffer_fingers["p1"]
+        width = island_width(count, device["l"])
+        firsts[k, "p"] = Device(canvas, xc - 0.45 - width, local_p_top - finger, finger, device["l"], count,
+                                kind, lvt, "bottom")
+        clamps[k, "p"] = Device(canvas, xc + 0.8 - SD - clamp_p["l"] - SD / 2, local_p_top - clamp_p["w"],
+                                clamp_p["w"], clamp_p["l"], 1, "p", clamp_p["model"].endswith("_lvt"), "bottom")
+    p_local_bottom = min(d.y0 for d in list(firsts.values()) + list(clamps.values()))
+    y_pd_b = min(d.gate_y for d in list(firsts.values()) + list(clamps.values())) - 2 * CUT
+    y_pd = y_pd_b - 2 * CUT
+    # the N row is the P row mirrored, each device at the same distance from its tap
+    local_n_top = y_pd - 2 * CUT - (CUT / 2 + 0.08 + BAR_GAP)
+    n_local_bottom = local_n_top - max(buffer_fingers["n1"][1], clamp_n["w"], local_p_top - p_local_bottom)
+    for k, xc in sites:
+        device, kind, lvt = spec("xbuf0.xn1")
+        count, finger = buffer_fingers["n1"]
+        width = island_width(count, device["l"])
+        firsts[k, "n"] = Device(canvas, xc - 0.45 - width, n_local_bottom, finger, device["l"], count, kind, lvt, "top")
+        clamps[k, "n"] = Device(canvas, xc + 0.8 - SD - clamp_n["l"] - SD / 2, n_local_bottom,
+                                clamp_n["w"], clamp_n["l"], 1, "n", clamp_n["model"].endswith("_lvt"), "top")
+    y_local_vssa = n_local_bottom - 0.3 - 0.205
+    tap_rail(canvas, "n", x_left, x_right, y_local_vdda)
+    tap_rail(canvas, "p", x_left, x_right, y_local_vssa)
+    for y in (y_local_vdda, y_local_vssa):
+        canvas.hline("met1", x_vdda - 0.3, x_left + 0.1, y, 0.48)
+    canvas.hline("li", x_labels - 0.3, centres[-1] + 1.5, y_pd_b, CUT)
+    canvas.hline("li", x_pd - 0.2, centres[-1] + 1.5, y_pd, CUT)
+    canvas.box("nwell", x_left - 0.4, y_vdda + 0.385, x_right + 0.4, p_local_bottom - 0.2)
+    implant(canvas, "p", x_left - 0.4, y_vdda - 0.33, x_right + 0.4, y_local_vdda + 0.33)
+    implant(canvas, "p", x_left - 0.4, y_local_vdda - 0.33, x_right + 0.4, p_local_bottom - 0.3)
+    implant(canvas, "n", x_left - 0.4, local_n_top + 0.3, x_right + 0.4, y_local_vssa + 0.33)
+    mid_y = {}
+    for k, xc in sites:
+        for side, supply, line, gate_net in (("p", y_local_vdda, y_pd_b, "pd_b"), ("n", y_local_vssa, y_pd, "pd")):
+            first, clamp = firsts[k, side], clamps[k, side]
+            first.to_tap("a", supply)
+            clamp.to_tap("a", supply)
+            if k not in range(5):
+                first.tie(supply)
+                clamp.tie(supply)
+                continue
+            mid_y[k, side] = first.inner("b", [xc + x_mid_stub])
+            canvas.via1(xc + x_mid_stub, mid_y[k, side])
+            first.gate_reach(xc)
+            canvas.stack(xc, first.gate_y)
+            drain_y = clamp.inner("b", [xc])
+            gx = clamp.gates[0] + clamp.l / 2
+            if stage[k]["c"][1] == side:
+                if stage[k]["c"][0]["g"] != gate_net:
+                    raise SystemExit(f"clamp {k} gate is {stage[k]['c'][0]['g']}, drawn only for {gate_net}")
+                canvas.via1(xc, drain_y)
+                canvas.box("li", gx - CUT / 2, line, gx + CUT / 2, clamp.gate_y)
+            else:
+                canvas.mcon(gx, clamp.gate_y)
+                canvas.box("met1", gx - 0.145, clamp.gate_y, clamp.columns[1] + 0.145, drain_y)
+                canvas.vline("met1", clamp.columns[0], drain_y, supply, STRAP)
+
+    # track bundle
+    bundle_top = y_local_vssa - 0.24 - 0.5
+    rows = [bundle_top - M3W / 2 - index * (M3W + BUNDLE_SPACE) for index in range(11)]
+    track_y = {k: rows[2 * k + 1] for k in range(5)}
+    shield_y = rows[0::2]
+    bundle_bottom = rows[-1] - M3W / 2
+
+    # ring N section, down from the bundle
+    nswitch_top = bundle_bottom - 0.5 - (CUT / 2 + 0.08 + BAR_GAP)
+    nswitches, footers = [], []
+    for xc in [dummy_centres[0]] + centres + [dummy_centres[1]]:
+        width = island_width(nswitch_n, nswitch["l"])
+        nswitches.append(Device(canvas, xc - width / 2, nswitch_top - nswitch_w, nswitch_w, nswitch["l"],
+                                nswitch_n, "n", nswitch["model"].endswith("_lvt"), "top"))
+    nswitch_gate = nswitches[0].gate_y
+    footer_top = nswitch_top - nswitch_w - SHARED
+    for xc in [dummy_centres[0]] + centres + [dummy_centres[1]]:
+        width = island_width(footer_n, footer["l"], True)
+        footers.append(Device(canvas, xc - width / 2, footer_top - footer_w, footer_w, footer["l"],
+                              footer_n, "n", footer["model"].endswith("_lvt"), "bottom", dummies=True))
+    y_vbn = footers[0].gate_y
+    y_vssa = y_vbn - 0.55
+    tap_rail(canvas, "p", x_left, x_right, y_vssa)
+    implant(canvas, "n", x_left - 0.4, nswitch_top + 0.3, x_right + 0.4, y_vssa + 0.33)
+    for index, device in enumerate(nswitches):
+        device.outer("a", H_GAP)
+        if index in (0, len(nswitches) - 1):
+            device.tie((footers[index].y0 + footers[index].y1) / 2)
+        else:
+            device.inner("b")
+    for index, device in enumerate(footers):
+        device.inner("a")
+        for cx in (device.columns[1], device.columns[-2]):
+            canvas.vline("met1", cx, (device.y0 + device.y1) / 2, y_vssa, STRAP)
+        if index in (0, len(footers) - 1):
+            device.tie(y_vssa)
+        else:
+            device.outer("b", H_GAP)
+            join_straps(canvas, nswitches[index], device)
+    canvas.hline("li", footers[1].bar[0], x_bias_label + 0.2, y_vbn, CUT)
+
+    # node stubs: A to the PMOS switch gate, B the stage output, C to the NMOS switch gate
+    for k, xc in enumerate(centres):
+        p_dev, n_dev = pswitches[k + 1], nswitches[k + 1]
+        p_gate, n_gate, out = (int(net[1:]) for net in
+                               (stage[k]["p"][0]["g"], stage[k]["n"][0]["g"], stage[k]["p"][0]["d"]))
+        p_dev.gate_reach(xc + x_a)
+        canvas.stack(xc + x_a, p_dev.gate_y)
+        canvas.vline("met2", xc + x_a, bundle_bottom, p_dev.gate_y + 0.16, M2W)
+        canvas.via2(xc + x_a, track_y[p_gate])
+        n_dev.gate_reach(xc + x_c)
+        canvas.stack(xc + x_c, n_dev.gate_y)
+        canvas.vline("met2", xc + x_c, n_dev.gate_y - 0.16, bundle_top, M2W)
+        canvas.via2(xc + x_c, track_y[n_gate])
+        p_mid, n_mid = (p_dev.y0 + p_dev.y1) / 2, (n_dev.y0 + n_dev.y1) / 2
+        canvas.vline("met2", xc, n_mid - 0.16, p_mid + 0.16, M2W)
+        canvas.via1(xc, p_mid)
+        canvas.via1(xc, n_mid)
+        canvas.via2(xc, track_y[out])
+    # vssa shields between the stubs, in the dummy columns too so every stub sees the same
+    for xc in [dummy_centres[0]] + centres + [dummy_centres[1]]:
+        for offset in shields:
+            canvas.vline("met2", xc + offset, nswitch_gate + 0.5, pswitch_gate - 0.5, M2W)
+            for y in shield_y:
+                canvas.via2(xc + offset, y)
+    track_x1 = centres[0] + x_a - 0.5
+    track_x2 = centres[-1] + x_c + 0.5
+    for k in range(5):
+        canvas.hline("met3", track_x1, track_x2, track_y[k], M3W)
+        canvas.label("met3", f"r{k}", track_x1 + 0.2, track_y[k])
+    for y in shield_y:
+        canvas.hline("met3", x_vssa - 0.2, dummy_centres[1] + shields[-1] + 0.5, y, M3W)
+        canvas.via2(x_vssa, y)
+
+    # second buffer inverters above the ring's vdda rail
+    finger_p2 = buffer_fingers["p2"][1]
+    finger_n2 = buffer_fingers["n2"][1]
+    p2_bottom = y_vdda + 0.205 + 0.3
+    n2_bottom = p2_bottom + finger_p2 + ROW_GAP
+    y_vssa2 = n2_bottom + finger_n2 + 0.3 + 0.205
+    ci_n_bottom = y_vssa2 + 0.205 + 0.3
+    ci_p_bottom = ci_n_bottom + ci_n["w"] + ROW_GAP
+    y_vdda3 = ci_p_bottom + ci_p["w"] + 0.3 + 0.205
+    tap_rail(canvas, "p", x_left, x_right, y_vssa2)
+    tap_rail(canvas, "n", x_left, x_right, y_vdda3)
+    canvas.box("nwell", x_left - 0.4, y_vdda, x_right + 0.4, p2_bottom + finger_p2 + 0.2)
+    canvas.box("nwell", x_left - 0.4, ci_p_bottom - 0.2, x_right + 0.4, y_vdda3 + 0.385)
+    implant(canvas, "p", x_left - 0.4, y_vdda + 0.33, x_right + 0.4, p2_bottom + finger_p2 + 0.3)
+    implant(canvas, "n", x_left - 0.4, n2_bottom - 0.3, x_right + 0.4, y_vssa2 - 0.33)
+    implant(canvas, "n", x_left - 0.4, y_vssa2 + 0.33, x_right + 0.4, ci_n_bottom + ci_n["w"] + 0.3)
+    implant(canvas, "p", x_left - 0.4, ci_p_bottom - 0.3, x_right + 0.4, y_vdda3 - 0.33)
+    loads = {}
+    for k, xc in sites:
+        x_in = xc + x_mid_stub
+        parts = {}
+        for role, bottom, side in (("p2", p2_bottom, "top"), ("n2", n2_bottom, "bottom")):
+            device, kind, lvt = spec(f"xbuf0.x{role}")
+            count, finger = buffer_fingers[role]
+            parts[role] = Device(canvas, x_in + 0.4, bottom, finger, device["l"], count, kind, lvt, side)
+        p2, n2 = parts["p2"], parts["n2"]
+        x_out = x_in + 0.4 + second_w + 0.4
+        ci_x0 = x_out - 0.6 - SD - ci_p["l"] - SD / 2
+        cn = Device(canvas, ci_x0, ci_n_bottom, ci_n["w"], ci_n["l"], 1, "n", ci_n["model"].endswith("_lvt"), "top")
+        cp = Device(canvas, ci_x0, ci_p_bottom, ci_p["w"], ci_p["l"], 1, "p", ci_p["model"].endswith("_lvt"), "bottom")
+        p2.to_tap("a", y_vdda)
+        n2.to_tap("a", y_vssa2)
+        cn.to_tap("a", y_vssa2)
+        cp.to_tap("a", y_vdda3)
+        if k not in range(5):
+            for device, supply in ((p2, y_vdda), (n2, y_vssa2), (cn, y_vssa2), (cp, y_vdda3)):
+                device.tie(supply)
+
+            # a grounded copy of the mid stub, so the end stages' stubs see a neighbour too
+            in_y = (p2.gate_y + n2.gate_y) / 2
+            canvas.via1(x_in, y_local_vssa)
+            canvas.vline("met2", x_in, y_local_vssa - 0.16, in_y + 0.16, M2W)
+            continue
+
+        # second inverter, from the mid stub
+        p2.gate_reach(x_in)
+        n2.gate_reach(x_in)
+        canvas.mcon(x_in, p2.gate_y)
+        canvas.mcon(x_in, n2.gate_y)
+        canvas.vline("met1", x_in, p2.gate_y, n2.gate_y, 0.32)
+        in_y = (p2.gate_y + n2.gate_y) / 2
+        canvas.via1(x_in, in_y)
+        canvas.vline("met2", x_in, mid_y[k, "n"] - 0.16, in_y + 0.16, M2W)
+        out_p = p2.inner("b", [x_out])
+        out_n = n2.inner("b", [x_out])
+        canvas.vline("met1", x_out, out_p, out_n, 0.32)
+        canvas.label("met1", f"ph{k}", x_out, (out_p + out_n) / 2)
+
+        # clock input inverter above the buffer
+        load_n = cn.inner("b")
+        load_p = cp.inner("b")
+        canvas.vline("met1", cp.columns[1], load_n, load_p, STRAP)
+        cp.gate_reach(x_out)
+        cn.gate_reach(x_out)
+        canvas.mcon(x_out, cp.gate_y)
+        canvas.mcon(x_out, cn.gate_y)
+        canvas.vline("met1", x_out, cn.gate_y, cp.gate_y, 0.32)
+        ci_in_y = (cp.gate_y + cn.gate_y) / 2
+        canvas.via1(x_out, ci_in_y)
+        canvas.via1(x_out, out_n)
+        canvas.vline("met2", x_out, out_n, ci_in_y, M2W)
+        loads[k] = (cp.columns[1], load_p)
+
+    # divider above the clock inputs
+    divider = [spec(name)[0] for name in devices if name.startswith("xdiv.") and not name.startswith("xdiv.xin.")]
+    p_devices = [d for d in divider if d["model"].startswith("pfet")]
+    n_devices = [d for d in divider if d["model"].startswith("nfet")]
+    for d in divider:
+        if d["b"] != ("vdda" if d["model"].startswith("pfet") else "vssa"):
+            raise SystemExit(f"{d['name']} has bulk {d['b']}")
+    clkb = ci_p["d"]
+    inner_nets = {d[t] for d in divider for t in ("d", "g", "s")} - {clkb, "pd", "vdda", "vssa"}
+    nets = [clkb] + sorted(inner_nets) + ["pd", "vdda", "vssa"]
+    pitch3 = M3W + M3S
+    channel_bottom = y_vdda3 + 0.205 + 0.6
+    div_track = {net: channel_bottom + M3W / 2 + index * pitch3 for index, net in enumerate(nets)}
+    row_bottom = channel_bottom + len(nets) * pitch3 + 0.6 + BAR + BAR_GAP
+    reach = {net: [] for net in nets}
+
+    def drop(net, x):
+        canvas.via2(x, div_track[net])
+        reach[net].append(x)
+
+    positions, x = [], x_left + 1.2
+    x_boundary = None
+    for d in p_devices + [None] + n_devices:
+        if d is None:
+            x_boundary = x + 0.2
+            x += 1.0
+            continue
+        positions.append((d, x))
+        x += DIVIDER_SLOT
+    div_right = x + 0.5
+    for d, x0 in positions:
+        kind = "p" if d["model"].startswith("pfet") else "n"
+        device = Device(canvas, x0, row_bottom, d["w"], d["l"], 1, kind, d["model"].endswith("_lvt"), "bottom")
+        g_x = device.columns[1] + 0.44
+        device.gate_reach(g_x)
+        y = (device.y0 + device.y1) / 2
+        for terminal, cx in (("s", device.columns[0]), ("d", device.columns[1])):
+            canvas.stack(cx, y)
+            canvas.vline("met2", cx, div_track[d[terminal]] - 0.185, y + 0.16, M2W)
+            drop(d[terminal], cx)
+        canvas.stack(g_x, device.gate_y)
+        canvas.vline("met2", g_x, div_track[d["g"]] - 0.185, device.gate_y + 0.16, M2W)
+        drop(d["g"], g_x)
+    row_top = row_bottom + max(d["w"] for d in divider)
+    y_tap = row_top + 0.3 + 0.205
+    tap_rail(canvas, "n", x_left + 0.6, x_boundary - 0.6, y_tap)
+    tap_rail(canvas, "p", x_boundary + 0.6, div_right, y_tap)
+    canvas.box("nwell", x_left + 0.2, row_bottom - 0.3, x_boundary, y_tap + 0.385)
+    implant(canvas, "p", x_left + 0.2, row_bottom - 0.4, x_boundary, y_tap - 0.33)
+    implant(canvas, "n", x_boundary, row_bottom - 0.4, div_right + 0.2, y_tap - 0.33)
+    for x, net in ((x_left + 0.8, "vdda"), (x_boundary + 0.3, "vssa")):
+        canvas.via1(x, y_tap)
+        canvas.vline("met2", x, div_track[net], y_tap, M2W)
+        drop(net, x)
+
+    # clkb from the clock input above ph0
+    lx, ly = loads[0]
+    canvas.via1(lx, ly)
+    canvas.vline("met2", lx, ly, div_track[clkb], M2W)
+    drop(clkb, lx)
+
+    # supply and control verticals on the left
+    canvas.vline("met2", x_vdda, y_local_vdda, div_track["vdda"], M2W)
+    canvas.vline("met2", x_vssa, y_vssa, div_track["vssa"], M2W)
+    for y in (y_local_vdda, y_vdda, y_vdda3):
+        canvas.via1(x_vdda, y)
+    for y in (y_vssa, y_local_vssa, y_vssa2):
+        canvas.via1(x_vssa, y)
+    drop("vdda", x_vdda)
+    drop("vssa", x_vssa)
+    for y in (y_vdda, y_vdda3, y_vssa, y_vssa2):
+        canvas.hline("met1", x_vdda - 0.3, x_left + 0.1, y, 0.48)
+    canvas.stack(x_pd, y_pd)
+    canvas.vline("met2", x_pd, y_pd, div_track["pd"], M2W)
+    drop("pd", x_pd)
+
+    # divider tracks, each only as long as its contacts need
+    for net, y in div_track.items():
+        canvas.hline("met3", min(reach[net]) - 0.4, max(reach[net]) + 0.4, y, M3W)
+    canvas.label("met3", "div4", max(reach["div4"]), div_track["div4"])
+
+    # port labels on metal
+    for name, x, y in (("vbp", x_bias_label, y_vbp), ("pd_b", x_labels, y_pd_b), ("vbn", x_bias_label, y_vbn)):
+        canvas.mcon(x, y)
+        canvas.label("met1", name, x, y)
+    canvas.label("met2", "pd", x_pd, (y_pd + div_track["pd"]) / 2)
+    canvas.label("met1", "vdda", x_left + 0.5, y_vdda)
+    canvas.label("met1", "vssa", x_left + 0.5, y_vssa)
+
+    # threshold implant and npc merged where shapes sit close
+    for layer, half in (("lvtn", 190), ("npc", 135)):
+        merged = canvas.region(layer).merged().sized(half).sized(-half)
+        canvas.cell.shapes(canvas.index[layer]).clear()
+        canvas.cell.shapes(canvas.index[layer]).insert(merged)
+
+    # every schematic device must have been drawn
+    if set(devices) != drawn:
+        raise SystemExit(f"devices not drawn: {', '.join(sorted(set(devices) - drawn))}")
+
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(GDS))
+    bbox = canvas.cell.dbbox()
+    print(f"layout: wrote {GDS.relative_to(ROOT)}, {bbox.width():.1f} x {bbox.height():.1f} um, "
+          f"{bbox.width() * bbox.height():.0f} um2")
+
+
+# Node capacitances of the extraction
+
+def node_capacitance(path=EXTRACTED):
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: run signoff extract first")
+    total = {f"r{k}": 0.0 for k in range(5)}
+    found = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("c"):
+            continue
+        found = True
+        value = spice_number(words[3])
+        for node in set(words[1:3]):
+            if node in total:
+                total[node] += value
+    if not found or not all(total.values()):
+        raise SystemExit(f"{path} lacks capacitors on some of r0 to r4")
+    mean = sum(total.values()) / 5
+    for node, value in total.items():
+        print(f"{node}: {value * 1e15:.3f} fF ({(value / mean - 1) * 100:+.2f}% from the mean)")
+    spread = (max(total.values()) - min(total.values())) / mean * 100
+    print(f"spread: {spread:.2f}% of the mean {mean * 1e15:.3f} fF, limit {SPREAD_LIMIT:.0f}%")
+    if spread > SPREAD_LIMIT:
+        raise SystemExit("ring node capacitances differ by more than the limit")
+    return total
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?f?", text.lower())
+    if not match:
+        raise SystemExit(f"unreadable value {text}")
+    scale = {None: 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--capacitance"]:
+        node_capacitance()
+    else:
+        build()

@@ -38,7 +38,7 @@ def cosim_lines(corner: bench.Corner, trim: int, stop_ns: float) -> list[str]:
         "[d_ref d_rst d_pd d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_div4] to_logic",
         f".model to_logic adc_bridge in_low={half:.3f} in_high={half:.3f} rise_delay=10p fall_delay=10p",
         "acal [d_ref d_rst d_pd d_load d_t4 d_t3 d_t2 d_t1 d_t0 d_div4] [d_c4 d_c3 d_c2 d_c1 d_c0 d_lock] logic",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{VVP}\"]",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"./{VVP.name}\"]",
         "adac [d_c4 d_c3 d_c2 d_c1 d_c0 d_lock] [code4 code3 code2 code1 code0 lock] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
         "clock lock 0 1f",
@@ -112,6 +112,13 @@ def run() -> None:
     if not VVP.exists():
         raise bench.BenchError(f"{VVP.relative_to(bench.ROOT)} is missing; run make rtl")
     bench.say(f"calibrate at {corner.name}, {corner.vdd} V, {corner.temp} C")
+
+    # link the logic into the run folder
+    # ngspice lowers the case of a path in sim_args, so the deck names the
+    # model by a short relative path that has no capitals.
+    link = corner.folder / VVP.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
 
     # code search with the analog blocks alone
     # The load path starts from {trim[4:1], 1}, so the logic's own decision

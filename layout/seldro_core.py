@@ -38,6 +38,11 @@ SHARED = 1.05        # diffusion to diffusion across a shared strap, contacts in
 ROW_GAP = 1.5        # diffusion to diffusion across facing gate bars
 DIVIDER_SLOT = 1.6
 BUNDLE_SPACE = 0.30  # met3 node track to shield
+TRACK_END = 0.30     # met3 node track beyond its outermost via
+GATE_CLEARANCE = 0.6  # switch gate contact to the nearest node track
+# Bundle rows of r0 to r4, top down. The local rows under the bundle load the rows
+# unevenly, and this order was chosen in extraction to keep the five nodes alike.
+TRACK_ROWS = (0, 2, 1, 3, 4)
 SPREAD_LIMIT = 1.0   # percent, between the five extracted ring node capacitances
 
 
@@ -415,8 +420,13 @@ def build():
             device.inner("b")
             join_straps(canvas, headers[index], device)
 
-    # local rows: first buffer inverter and power-down clamps beside the node stub
-    y_local_vdda = pswitch_gate - 0.6
+    # local rows: first buffer inverter and power-down clamps, under the track bundle
+    # and low enough that the bundle centred on them clears the PMOS switch gates
+    row_pitch = M3W + BUNDLE_SPACE
+    p_height = max(buffer_fingers["p1"][1], clamp_p["w"])
+    n_height = max(buffer_fingers["n1"][1], clamp_n["w"], p_height)
+    local_height = 2 * (0.205 + 0.3) + p_height + n_height + 2 * BAR_GAP + BAR / 2 + 6.5 * CUT + 0.08
+    y_local_vdda = min(pswitch_gate - 0.6, pswitch_gate - GATE_CLEARANCE - 4 * row_pitch + local_height / 2)
     local_p_top = y_local_vdda - 0.205 - 0.3
     firsts, clamps = {}, {}
     sites = list(enumerate(centres)) + [("left", dummy_centres[0]), ("right", dummy_centres[1])]
@@ -453,6 +463,7 @@ def build():
     implant(canvas, "p", x_left - 0.4, y_local_vdda - 0.33, x_right + 0.4, p_local_bottom - 0.3)
     implant(canvas, "n", x_left - 0.4, local_n_top + 0.3, x_right + 0.4, y_local_vssa + 0.33)
     mid_y = {}
+    node_pads = {k: [] for k in range(5)}
     for k, xc in sites:
         for side, supply, line, gate_net in (("p", y_local_vdda, y_pd_b, "pd_b"), ("n", y_local_vssa, y_pd, "pd")):
             first, clamp = firsts[k, side], clamps[k, side]
@@ -466,33 +477,39 @@ def build():
             canvas.via1(xc + x_mid_stub, mid_y[k, side])
             first.gate_reach(xc)
             canvas.stack(xc, first.gate_y)
+            node_pads[k].append(first.gate_y)
             drain_y = clamp.inner("b", [xc])
             gx = clamp.gates[0] + clamp.l / 2
             if stage[k]["c"][1] == side:
                 if stage[k]["c"][0]["g"] != gate_net:
                     raise SystemExit(f"clamp {k} gate is {stage[k]['c'][0]['g']}, drawn only for {gate_net}")
                 canvas.via1(xc, drain_y)
+                node_pads[k].append(drain_y)
                 canvas.box("li", gx - CUT / 2, line, gx + CUT / 2, clamp.gate_y)
             else:
                 canvas.mcon(gx, clamp.gate_y)
                 canvas.box("met1", gx - 0.145, clamp.gate_y, clamp.columns[1] + 0.145, drain_y)
                 canvas.vline("met1", clamp.columns[0], drain_y, supply, STRAP)
 
-    # track bundle
-    bundle_top = y_local_vssa - 0.24 - 0.5
-    rows = [bundle_top - M3W / 2 - index * (M3W + BUNDLE_SPACE) for index in range(11)]
-    track_y = {k: rows[2 * k + 1] for k in range(5)}
+    # track bundle over the local rows, centred on their mirror line
+    if abs(y_local_vdda - y_local_vssa - local_height) > 0.01:
+        raise SystemExit(f"local rows are {y_local_vdda - y_local_vssa:.3f} um tall, planned {local_height:.3f} um")
+    first_track = (y_local_vdda + y_local_vssa) / 2 + 4 * row_pitch
+    # The NMOS switch gate pad must clear both the local vssa rail and the lowest track.
+    nswitch_gate = min(y_local_vssa - 0.24 - 0.14 - 0.16 - 0.05, first_track - 8 * row_pitch - GATE_CLEARANCE)
+    nswitch_top = nswitch_gate - BAR_GAP - BAR / 2
+    rows = [grid(first_track + row_pitch - index * row_pitch) for index in range(11)]
+    track_y = {k: rows[2 * row + 1] for k, row in enumerate(TRACK_ROWS)}
     shield_y = rows[0::2]
-    bundle_bottom = rows[-1] - M3W / 2
 
-    # ring N section, down from the bundle
-    nswitch_top = bundle_bottom - 0.5 - (CUT / 2 + 0.08 + BAR_GAP)
+    # ring N section, down from the local rows
     nswitches, footers = [], []
     for xc in [dummy_centres[0]] + centres + [dummy_centres[1]]:
         width = island_width(nswitch_n, nswitch["l"])
         nswitches.append(Device(canvas, xc - width / 2, nswitch_top - nswitch_w, nswitch_w, nswitch["l"],
                                 nswitch_n, "n", nswitch["model"].endswith("_lvt"), "top"))
-    nswitch_gate = nswitches[0].gate_y
+    if abs(nswitches[0].gate_y - nswitch_gate) > 0.006:
+        raise SystemExit("NMOS switch gate bar is off its planned row")
     footer_top = nswitch_top - nswitch_w - SHARED
     for xc in [dummy_centres[0]] + centres + [dummy_centres[1]]:
         width = island_width(footer_n, footer["l"], True)
@@ -526,27 +543,40 @@ def build():
                                (stage[k]["p"][0]["g"], stage[k]["n"][0]["g"], stage[k]["p"][0]["d"]))
         p_dev.gate_reach(xc + x_a)
         canvas.stack(xc + x_a, p_dev.gate_y)
-        canvas.vline("met2", xc + x_a, bundle_bottom, p_dev.gate_y + 0.16, M2W)
+        canvas.vline("met2", xc + x_a, track_y[p_gate] - 0.185, p_dev.gate_y + 0.16, M2W)
         canvas.via2(xc + x_a, track_y[p_gate])
         n_dev.gate_reach(xc + x_c)
         canvas.stack(xc + x_c, n_dev.gate_y)
-        canvas.vline("met2", xc + x_c, n_dev.gate_y - 0.16, bundle_top, M2W)
+        canvas.vline("met2", xc + x_c, n_dev.gate_y - 0.16, track_y[n_gate] + 0.185, M2W)
         canvas.via2(xc + x_c, track_y[n_gate])
         p_mid, n_mid = (p_dev.y0 + p_dev.y1) / 2, (n_dev.y0 + n_dev.y1) / 2
         canvas.vline("met2", xc, n_mid - 0.16, p_mid + 0.16, M2W)
         canvas.via1(xc, p_mid)
         canvas.via1(xc, n_mid)
         canvas.via2(xc, track_y[out])
+
+        # fill between the via2 pad and a nearby via1 pad, to avoid a met2 notch
+        for y in node_pads[k]:
+            if abs(y - track_y[out]) < 0.7:
+                canvas.box("met2", xc - 0.13, min(y, track_y[out]), xc + 0.13, max(y, track_y[out]))
     # vssa shields between the stubs, in the dummy columns too so every stub sees the same
     for xc in [dummy_centres[0]] + centres + [dummy_centres[1]]:
         for offset in shields:
-            canvas.vline("met2", xc + offset, nswitch_gate + 0.5, pswitch_gate - 0.5, M2W)
+            canvas.vline("met2", xc + offset, min(nswitch_gate + 0.5, shield_y[-1] - 0.185),
+                         max(pswitch_gate - 0.5, shield_y[0] + 0.185), M2W)
             for y in shield_y:
                 canvas.via2(xc + offset, y)
-    track_x1 = centres[0] + x_a - 0.5
-    track_x2 = centres[-1] + x_c + 0.5
+
+    # node tracks, each as long as the longest reach, starting at its own first via
+    reach = {k: [] for k in range(5)}
+    for k, xc in enumerate(centres):
+        reach[int(stage[k]["p"][0]["g"][1:])].append(xc + x_a)
+        reach[int(stage[k]["p"][0]["d"][1:])].append(xc)
+        reach[int(stage[k]["n"][0]["g"][1:])].append(xc + x_c)
+    track_length = max(max(xs) - min(xs) for xs in reach.values()) + 2 * TRACK_END
     for k in range(5):
-        canvas.hline("met3", track_x1, track_x2, track_y[k], M3W)
+        track_x1 = min(reach[k]) - TRACK_END
+        canvas.hline("met3", track_x1, track_x1 + track_length, track_y[k], M3W)
         canvas.label("met3", f"r{k}", track_x1 + 0.2, track_y[k])
     for y in shield_y:
         canvas.hline("met3", x_vssa - 0.2, dummy_centres[1] + shields[-1] + 0.5, y, M3W)

@@ -22,7 +22,7 @@ xpi dump_b sel_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xni dump_b sel_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 .ends current_dac_drive
 
-.subckt current_dac iref b0 b1 b2 b3 b4 pd idac vdda vssa nbase=33
+.subckt current_dac iref b0 b1 b2 b3 b4 pd idac vdda vssa nbase=24
 
 * reference diode, ten unit sources for 10 uA
 * Each is the unit shape, so the 1 uA copy ratio holds over process.

@@ -6,10 +6,10 @@
 .subckt nsd_ring r0 r1 r2 r3 r4 vbn vbp pd pd_b vdda vssa
 
 * stage 0
-xh0  h0 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={header_w} l={header_l} ad={0.29*header_w} as={0.29*header_w} pd={2*header_w+0.58} ps={2*header_w+0.58} $ Ip 2.4 I_dac (op at tt, drain 0.5 V from VDD); wide so it stays saturated at 1.62 V and code 31
+xh0  h0 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={header_w} l={header_l} ad={0.29*header_w} as={0.29*header_w} pd={2*header_w+0.58} ps={2*header_w+0.58} $ Ip 5.3 I_dac (scaled from the op at tt, drain 0.5 V from VDD); wide so it stays saturated at 1.62 V and code 31
 xp0  r0 r2 h0 vdda sky130_fd_pr__pfet_01v8_lvt w={pswitch_w} l={pswitch_l} ad={0.29*pswitch_w} as={0.29*pswitch_w} pd={2*pswitch_w+0.58} ps={2*pswitch_w+0.58} $ lvt so header plus switch still lift r0 past 0.6 V at 1.62 V
 xn0  r0 r4 f0 vssa sky130_fd_pr__nfet_01v8 w={nswitch_w} l={nswitch_l} ad={0.29*nswitch_w} as={0.29*nswitch_w} pd={2*nswitch_w+0.58} ps={2*nswitch_w+0.58} $ full gate drive, so the footer and not the switch sets the fall
-xf0  f0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w={footer_w} l={footer_l} ad={0.29*footer_w} as={0.29*footer_w} pd={2*footer_w+0.58} ps={2*footer_w+0.58} $ In 4.2 I_dac (op at tt, drain at 0.5 V); Ip/In 0.58 sets the edge balance and keeps the reverse mode (Ip/In 0.7) out
+xf0  f0 vbn vssa vssa sky130_fd_pr__nfet_01v8 w={footer_w} l={footer_l} ad={0.29*footer_w} as={0.29*footer_w} pd={2*footer_w+0.58} ps={2*footer_w+0.58} $ In 9.2 I_dac (scaled from the op at tt, drain at 0.5 V); Ip/In 0.58 sets the edge balance and keeps the reverse mode (Ip/In 0.7) out
 
 * stage 1
 xh1  h1 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={header_w} l={header_l} ad={0.29*header_w} as={0.29*header_w} pd={2*header_w+0.58} ps={2*header_w+0.58} $ as xh0

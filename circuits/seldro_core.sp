@@ -5,8 +5,8 @@
 .param pswitch_w=4 pswitch_l=0.35
 .param nswitch_w=3 nswitch_l=0.15
 .param footer_w=18 footer_l=0.5
-.param buffer_p1_w=1 buffer_n1_w=1.07
-.param buffer_p2_w=2.5 buffer_n2_w=2
+.param buffer_p1_w=3 buffer_n1_w=1.4
+.param buffer_p2_w=4 buffer_n2_w=2.5
 
 .include nsd_ring.sp
 .include phase_buffer.sp

@@ -7,16 +7,16 @@ xpdp pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xpdn pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * input, low-voltage cascode
-xin nin vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4.7 l=0.5 ad=1.36 as=1.36 pd=9.98 ps=9.98 $ footer length; the 18 um footers copy it at 4.2 I_dac, width trimmed for f(31) at slow_cold
-xinc idac vcn nin vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=0.5 ad=1.54 as=1.54 pd=11.18 ps=11.18 $ lvt and wide, low Vgs keeps vcn under VDD
+xin nin vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.14 l=0.5 ad=0.621 as=0.621 pd=4.86 ps=4.86 $ footer length; the 18 um footers copy it at 9.2 I_dac, width set for f(0) under 0.8 GHz on the extracted core
+xinc idac vcn nin vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=0.5 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ lvt and wide, low Vgs keeps vcn under VDD
 
 * metal 1 from the input diode to the footer gate line, about 18 ohm
 rline idac vbn sky130_fd_pr__res_generic_m1 w=0.14 l=20
 
 * copy to the header diode
-xcopy ncopy vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.35 l=0.5 ad=0.68 as=0.68 pd=5.28 ps=5.28 $ half of xin, enough current to slew the header gates
-xcopyc vbp vcn ncopy vssa sky130_fd_pr__nfet_01v8_lvt w=2.65 l=0.5 ad=0.77 as=0.77 pd=5.88 ps=5.88 $ half of xinc, same Vgs so xcopy matches xin
-xhead vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.5 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ header length; the 25 um headers copy its 0.5 I_dac at 2.4 I_dac
+xcopy ncopy vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.14 l=0.5 ad=0.621 as=0.621 pd=4.86 ps=4.86 $ equal to xin, so I_dac itself slews the header gates within 20 ns
+xcopyc vbp vcn ncopy vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=0.5 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ equal to xinc, same Vgs so xcopy matches xin
+xhead vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.82 l=0.5 ad=1.108 as=1.108 pd=8.22 ps=8.22 $ header length; the 25 um headers copy its I_dac at 5.3 I_dac
 
 * cascode bias
 xbias pbias vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L 1/32 of xin, about 1.3 uA

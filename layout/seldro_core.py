@@ -36,13 +36,16 @@ STUB_STEP = 0.53     # met2 stub to shield, centre to centre
 H_GAP = 0.2          # diffusion to the strap shared by a stacked pair
 SHARED = 1.05        # diffusion to diffusion across a shared strap, contacts in two rows
 ROW_GAP = 1.5        # diffusion to diffusion across facing gate bars
-DIVIDER_SLOT = 1.6
+DIVIDER_SLOT = 1.32  # three columns per divider device
+COLUMN = 0.44        # divider vertical pitch
+DUMMY_PLATES = (2.08, 2.065, 0.81, 1.47)  # um, widths of the dummy clkb plates, set in extraction
+PLATE_HEIGHT = 2.0
 BUNDLE_SPACE = 0.30  # met3 node track to shield
 TRACK_END = 0.30     # met3 node track beyond its outermost via
 GATE_CLEARANCE = 0.6  # switch gate contact to the nearest node track
 # Bundle rows of r0 to r4, top down. The local rows under the bundle load the rows
 # unevenly, and this order was chosen in extraction to keep the five nodes alike.
-TRACK_ROWS = (0, 2, 1, 3, 4)
+TRACK_ROWS = (0, 2, 4, 1, 3)
 SPREAD_LIMIT = 1.0   # percent, between the five extracted ring node capacitances
 
 
@@ -655,92 +658,222 @@ def build():
         canvas.vline("met2", x_out, out_n, ci_in_y, M2W)
         loads[k] = (cp.columns[1], load_p)
 
-    # divider above the clock inputs
-    divider = [spec(name)[0] for name in devices if name.startswith("xdiv.") and not name.startswith("xdiv.xin.")]
-    p_devices = [d for d in divider if d["model"].startswith("pfet")]
-    n_devices = [d for d in divider if d["model"].startswith("nfet")]
-    for d in divider:
+    # divider above the clock inputs: PMOS row on the vdda3 rail, NMOS row facing it
+    # across a met3 channel, each toggle's four clocked gates on one vertical
+    clkb = ci_p["d"]
+    divider = {name: spec(name)[0] for name in devices if name.startswith("xdiv.") and not name.startswith("xdiv.xin.")}
+    for d in divider.values():
         if d["b"] != ("vdda" if d["model"].startswith("pfet") else "vssa"):
             raise SystemExit(f"{d['name']} has bulk {d['b']}")
-    clkb = ci_p["d"]
-    inner_nets = {d[t] for d in divider for t in ("d", "g", "s")} - {clkb, "pd", "vdda", "vssa"}
-    nets = [clkb] + sorted(inner_nets) + ["pd", "vdda", "vssa"]
+    supplies = {"vdda", "vssa"}
+    x_load = loads[0][0]
+    reserved = [loads[k][0] for k in range(1, 5)]
+    p_bottom = y_vdda3 + 0.205 + 0.3
+
+    def toggle(stage):
+        names = {role: f"xdiv.{stage}.x{role}" for role in
+                 ("prst", "p1", "p2", "p3", "p4", "n1", "nrstx", "n2", "n3", "n4", "n5", "nrstq")}
+        return ([names["prst"], names["p1"], names["p2"]], [names["p3"], names["p4"]],
+                [names["nrstx"], names["n1"], names["n2"], names["n3"]], [names["n4"], names["n5"], names["nrstq"]])
+
+    def clear(name, x0, anchor=None):
+        d = divider[name]
+        columns = [x0 + offset for terminal, offset in (("s", 0.145), ("d", 0.585)) if d[terminal] not in supplies]
+        if anchor is None:
+            columns.append(x0 + 1.025)
+        return all(abs(x - r) > COLUMN - 0.001 for x in columns for r in reserved)
+
+    # place each row left to right, clear of the dummy stubs
+    place, anchors = {}, []
+    cursor = {"p": x_left + 0.6, "n": x_left + 0.6}
+
+    def place_run(names, row, start):
+        x0 = start
+        for name in names:
+            while not clear(name, x0):
+                x0 += 0.01
+            place[name] = (x0, row, None)
+            x0 += DIVIDER_SLOT
+        cursor[row] = x0
+
+    def place_toggle(stage, anchor, clock):
+        if any(abs(anchor - r) < COLUMN for r in reserved):
+            return False
+        p_left, p_right, n_left, n_right = toggle(stage)
+        for names, row in ((p_left, "p"), (n_left, "n")):
+            x0 = anchor - 1.025
+            for index, name in enumerate(reversed(names)):
+                while index and not clear(name, x0):
+                    x0 -= 0.01
+                if x0 < cursor[row] - 0.001 or not clear(name, x0, anchor if index == 0 else None):
+                    return False
+                place[name] = (x0, row, anchor if index == 0 else None)
+                x0 -= DIVIDER_SLOT
+        for names, row in ((p_right, "p"), (n_right, "n")):
+            first = anchor + COLUMN - 0.145
+            if not clear(names[0], first, anchor):
+                return False
+            place[names[0]] = (first, row, anchor)
+            place_run(names[1:], row, first + DIVIDER_SLOT)
+        anchors.append((anchor, clock))
+        return True
+
+    if not place_toggle("xfirst", x_load, clkb):
+        raise SystemExit("first toggle does not fit around the clkb vertical")
+    start = max(cursor.values())
+    place_run(["xdiv.xpb1", "xdiv.xpb2"], "p", start)
+    place_run(["xdiv.xnb1", "xdiv.xnb2"], "n", start)
+    anchor = max(cursor["p"] + 1.025 + 2 * DIVIDER_SLOT, cursor["n"] + 1.025 + 3 * DIVIDER_SLOT)
+    for attempt in range(1000):
+        saved = dict(cursor)
+        if place_toggle("xsecond", anchor, "xdiv.clk2"):
+            break
+        cursor.update(saved)
+        anchor += 0.01
+    else:
+        raise SystemExit("second toggle found no place")
+    start = max(cursor.values())
+    place_run(["xdiv.xpo1", "xdiv.xpo2"], "p", start)
+    place_run(["xdiv.xno1", "xdiv.xno2"], "n", start)
+    if set(place) != set(divider):
+        raise SystemExit(f"divider devices not placed: {sorted(set(divider) - set(place))}")
+    div_right = max(cursor.values()) + 0.3
+    if cursor["p"] > x_right - 0.3:
+        raise SystemExit(f"divider PMOS row reaches {cursor['p']:.2f} um, past the vdda rail at {x_right:.2f} um")
+
+    # vertical connections: P row from below the channel, N row from above
+    verticals = []
+    for name, (x0, row, anchor) in place.items():
+        d = divider[name]
+        g_x = anchor if anchor is not None else x0 + 1.025
+        for terminal, x in (("s", x0 + 0.145), ("d", x0 + 0.585), ("g", g_x)):
+            if d[terminal] not in supplies and not (terminal == "g" and anchor is not None):
+                verticals.append((x, d[terminal], row))
+    for anchor, clock in anchors:
+        if clock != clkb:
+            verticals.append((anchor, clock, "a"))
+    verticals.append((x_pd, "pd", "p"))
+
+    # tracks by left edge, an N net above any P net that shares its column
+    extent = {}
+    for x, net, row in verticals:
+        low, high = extent.get(net, (x, x))
+        extent[net] = (min(low, x), max(high, x))
+    below = {net: set() for net in extent}
+    for x, net, row in verticals:
+        for x2, net2, row2 in verticals:
+            if row == "n" and row2 == "p" and net != net2 and abs(x - x2) < COLUMN - 0.001:
+                below[net].add(net2)
+    div_track, placed = {}, set()
+    while len(placed) < len(extent):
+        index = len(set(div_track.values()))
+        ready = sorted((extent[net][0], net) for net in extent if net not in placed and below[net] <= placed)
+        end, taken = -1e9, []
+        for low, net in ready:
+            if low - 0.4 >= end + M3S:
+                taken.append(net)
+                end = extent[net][1] + 0.4
+        if not taken:
+            raise SystemExit("divider channel has a cycle of column constraints")
+        for net in taken:
+            div_track[net] = index
+        placed |= set(taken)
+    track_count = len(set(div_track.values()))
+
+    # rows and channel heights
+    p_gate_top = max(p_bottom + divider[n]["w"] + BAR_GAP + BAR / 2 for n, (x0, row, a) in place.items() if row == "p")
+    first_track = p_gate_top + 0.4
     pitch3 = M3W + M3S
-    channel_bottom = y_vdda3 + 0.205 + 0.6
-    div_track = {net: channel_bottom + M3W / 2 + index * pitch3 for index, net in enumerate(nets)}
-    row_bottom = channel_bottom + len(nets) * pitch3 + 0.6 + BAR + BAR_GAP
-    reach = {net: [] for net in nets}
+    channel_y = {net: first_track + index * pitch3 for net, index in div_track.items()}
+    n_gate = first_track + (track_count - 1) * pitch3 + 0.4
+    n_bottom = n_gate + BAR / 2 + BAR_GAP
+    n_top = n_bottom + max(divider[n]["w"] for n, (x0, row, a) in place.items() if row == "n")
+    y_tap = n_top + 0.3 + 0.205
 
-    def drop(net, x):
-        canvas.via2(x, div_track[net])
-        reach[net].append(x)
-
-    positions, x = [], x_left + 1.2
-    x_boundary = None
-    for d in p_devices + [None] + n_devices:
-        if d is None:
-            x_boundary = x + 0.2
-            x += 1.0
-            continue
-        positions.append((d, x))
-        x += DIVIDER_SLOT
-    div_right = x + 0.5
-    for d, x0 in positions:
-        kind = "p" if d["model"].startswith("pfet") else "n"
-        device = Device(canvas, x0, row_bottom, d["w"], d["l"], 1, kind, d["model"].endswith("_lvt"), "bottom")
-        g_x = device.columns[1] + 0.44
+    # devices, local supply wiring on li
+    gates = {}
+    for name, (x0, row, anchor) in place.items():
+        d = divider[name]
+        kind = row
+        bottom = p_bottom if row == "p" else n_bottom
+        device = Device(canvas, x0, bottom, d["w"], d["l"], 1, kind, d["model"].endswith("_lvt"),
+                        "top" if row == "p" else "bottom")
+        g_x = anchor if anchor is not None else device.columns[1] + COLUMN
         device.gate_reach(g_x)
-        y = (device.y0 + device.y1) / 2
-        for terminal, cx in (("s", device.columns[0]), ("d", device.columns[1])):
-            canvas.stack(cx, y)
-            canvas.vline("met2", cx, div_track[d[terminal]] - 0.185, y + 0.16, M2W)
-            drop(d[terminal], cx)
         canvas.stack(g_x, device.gate_y)
-        canvas.vline("met2", g_x, div_track[d["g"]] - 0.185, device.gate_y + 0.16, M2W)
-        drop(d["g"], g_x)
-    row_top = row_bottom + max(d["w"] for d in divider)
-    y_tap = row_top + 0.3 + 0.205
-    tap_rail(canvas, "n", x_left + 0.6, x_boundary - 0.6, y_tap)
-    tap_rail(canvas, "p", x_boundary + 0.6, div_right, y_tap)
-    canvas.box("nwell", x_left + 0.2, row_bottom - 0.3, x_boundary, y_tap + 0.385)
-    implant(canvas, "p", x_left + 0.2, row_bottom - 0.4, x_boundary, y_tap - 0.33)
-    implant(canvas, "n", x_boundary, row_bottom - 0.4, div_right + 0.2, y_tap - 0.33)
-    for x, net in ((x_left + 0.8, "vdda"), (x_boundary + 0.3, "vssa")):
-        canvas.via1(x, y_tap)
-        canvas.vline("met2", x, div_track[net], y_tap, M2W)
-        drop(net, x)
+        if anchor is not None:
+            gates[anchor, row] = device.gate_y
+        y = (device.y0 + device.y1) / 2
+        supply_y = y_vdda3 if row == "p" else y_tap
+        for terminal, cx in (("s", device.columns[0]), ("d", device.columns[1])):
+            if d[terminal] in supplies:
+                canvas.box("li", cx - CUT / 2, device.outer_cut(), cx + CUT / 2, supply_y)
+            else:
+                canvas.stack(cx, y)
+        for terminal, cx, from_y in (("s", device.columns[0], y), ("d", device.columns[1], y), ("g", g_x, device.gate_y)):
+            if d[terminal] in supplies or (terminal == "g" and anchor is not None):
+                continue
+            to_y = channel_y[d[terminal]]
+            canvas.vline("met2", cx, min(from_y, to_y) - 0.185, max(from_y, to_y) + 0.185, M2W)
+            canvas.via2(cx, to_y)
 
-    # clkb from the clock input above ph0
-    lx, ly = loads[0]
-    canvas.via1(lx, ly)
-    canvas.vline("met2", lx, ly, div_track[clkb], M2W)
-    drop(clkb, lx)
+            # fill between close pads, to avoid a met2 notch
+            if abs(from_y - to_y) < 0.7:
+                canvas.box("met2", cx - 0.13, min(from_y, to_y), cx + 0.13, max(from_y, to_y))
+    tap_rail(canvas, "p", x_left + 0.6, div_right, y_tap)
+    canvas.box("nwell", x_left - 0.4, y_vdda3, div_right + 0.4, p_gate_top)
+    implant(canvas, "p", x_left + 0.2, y_vdda3 + 0.33, div_right + 0.2, p_gate_top)
+    implant(canvas, "n", x_left + 0.2, n_bottom - 0.3, div_right + 0.2, y_tap - 0.33)
+
+    # clocked gate verticals; clkb starts at the clock input above ph0
+    for anchor, clock in anchors:
+        bottom = loads[0][1] if clock == clkb else gates[anchor, "p"]
+        canvas.vline("met2", anchor, bottom - 0.16, gates[anchor, "n"] + 0.16, M2W)
+        if clock == clkb:
+            canvas.via1(anchor, bottom)
+        else:
+            canvas.via2(anchor, channel_y[clock])
+
+    # The dummy clock inputs get a copy of the clkb vertical and its pads, and a met1
+    # plate over vssa li above the divider for the gate wiring that clkb also carries.
+    # The plate widths were set in extraction to load each dummy like clkb.
+    first_p, first_n = gates[x_load, "p"], gates[x_load, "n"]
+    plate_y = y_tap + 0.24 + 0.2
+    for k in range(1, 5):
+        lx, ly = loads[k]
+        width = DUMMY_PLATES[k - 1]
+        canvas.via1(lx, ly)
+        canvas.vline("met2", lx, ly - 0.16, plate_y + 0.36, M2W)
+        canvas.via1(lx, first_p)
+        canvas.via1(lx, first_n)
+        canvas.via1(lx, plate_y + 0.2)
+        canvas.box("met1", lx - 0.13, plate_y, lx - 0.13 + width, plate_y + PLATE_HEIGHT)
+        canvas.box("li", lx - 0.23, y_tap, lx + 0.07 + width, plate_y + PLATE_HEIGHT + 0.1)
 
     # supply and control verticals on the left
-    canvas.vline("met2", x_vdda, y_local_vdda, div_track["vdda"], M2W)
-    canvas.vline("met2", x_vssa, y_vssa, div_track["vssa"], M2W)
+    canvas.vline("met2", x_vdda, y_local_vdda, y_vdda3 + 0.16, M2W)
+    canvas.vline("met2", x_vssa, y_vssa, y_tap + 0.16, M2W)
     for y in (y_local_vdda, y_vdda, y_vdda3):
         canvas.via1(x_vdda, y)
-    for y in (y_vssa, y_local_vssa, y_vssa2):
+    for y in (y_vssa, y_local_vssa, y_vssa2, y_tap):
         canvas.via1(x_vssa, y)
-    drop("vdda", x_vdda)
-    drop("vssa", x_vssa)
-    for y in (y_vdda, y_vdda3, y_vssa, y_vssa2):
-        canvas.hline("met1", x_vdda - 0.3, x_left + 0.1, y, 0.48)
+    for y in (y_vdda, y_vdda3, y_vssa, y_vssa2, y_tap):
+        canvas.hline("met1", x_vdda - 0.3 if y != y_tap else x_vssa - 0.3, x_left + 0.1 if y != y_tap else x_left + 0.7, y, 0.48)
     canvas.stack(x_pd, y_pd)
-    canvas.vline("met2", x_pd, y_pd, div_track["pd"], M2W)
-    drop("pd", x_pd)
+    canvas.vline("met2", x_pd, y_pd, channel_y["pd"] + 0.185, M2W)
+    canvas.via2(x_pd, channel_y["pd"])
 
     # divider tracks, each only as long as its contacts need
-    for net, y in div_track.items():
-        canvas.hline("met3", min(reach[net]) - 0.4, max(reach[net]) + 0.4, y, M3W)
-    canvas.label("met3", "div4", max(reach["div4"]), div_track["div4"])
+    for net, y in channel_y.items():
+        canvas.hline("met3", extent[net][0] - 0.4, extent[net][1] + 0.4, y, M3W)
+    canvas.label("met3", "div4", extent["div4"][1], channel_y["div4"])
+    print(f"layout: divider {div_right - x_left:.1f} um wide, {track_count} tracks, {y_tap - y_vdda3:.1f} um tall")
 
     # port labels on metal
     for name, x, y in (("vbp", x_bias_label, y_vbp), ("pd_b", x_labels, y_pd_b), ("vbn", x_bias_label, y_vbn)):
         canvas.mcon(x, y)
         canvas.label("met1", name, x, y)
-    canvas.label("met2", "pd", x_pd, (y_pd + div_track["pd"]) / 2)
+    canvas.label("met2", "pd", x_pd, (y_pd + channel_y["pd"]) / 2)
     canvas.label("met1", "vdda", x_left + 0.5, y_vdda)
     canvas.label("met1", "vssa", x_left + 0.5, y_vssa)
 

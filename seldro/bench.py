@@ -95,7 +95,7 @@ def read_values(text: str, name: str) -> list[float]:
     return values
 
 
-BASE_UNITS = 33
+BASE_UNITS = 24
 FIRST_TRIAL = 16
 
 

@@ -30,6 +30,11 @@ def run() -> None:
         side = measure.measure(waveform, corner.vdd, start=SETTLE_NS * 1e-9, level=level)
         bench.figure(f"interval_error_{round(level * 100)}pct_ps", side.interval_error * 1e12)
 
+    # output edges, which a column reading off mid-supply also sees
+    rise, fall = measure.transition_times(waveform, corner.vdd, start=SETTLE_NS * 1e-9)
+    bench.figure("rise_ps", rise * 1e12)
+    bench.figure("fall_ps", fall * 1e12)
+
     bench.figure("code", code)
     bench.figure("freq_ghz", result.frequency / 1e9)
     bench.figure("interval_error_ps", result.interval_error * 1e12)

@@ -307,6 +307,27 @@ def measure(waveform: Waveform, vdd: float, start: float = 0.0, periods: int | N
     )
 
 
+def transition_times(waveform: Waveform, vdd: float, start: float = 0.0) -> tuple[float, float]:
+    """Mean 10 to 90% rise time and 90 to 10% fall time over every phase.
+
+    Each edge is timed from its crossing of one level to the next crossing
+    of the other, so a phase must pass cleanly through both levels.
+    """
+    rises, falls = [], []
+    for voltage in waveform.voltages:
+        low_up, low_down = find_edges(waveform.time, voltage, vdd, hysteresis=0.02 * vdd, level=0.1)
+        high_up, high_down = find_edges(waveform.time, voltage, vdd, hysteresis=0.02 * vdd, level=0.9)
+        for first, second, out in ((low_up, high_up, rises), (high_down, low_down, falls)):
+            first = first[first >= start]
+            for time in first:
+                later = second[second > time]
+                if later.size:
+                    out.append(later[0] - time)
+    if not rises or not falls:
+        raise MeasureError(f"no whole edges after {start:g} s to time")
+    return float(np.mean(rises)), float(np.mean(falls))
+
+
 def settle_time(waveform: Waveform, vdd: float, release: float, tolerance: float = 0.02,
                 tail: int = 5, hysteresis: float | None = None) -> float:
     """Time from release until the ring runs steadily in its fundamental mode.

@@ -9,6 +9,7 @@ import pytest
 
 from seldro.measure import (
     Waveform,
+    transition_times,
     MeasureError,
     find_edges,
     measure,
@@ -376,3 +377,17 @@ def test_read_level_moves_rise_to_fall_intervals(level):
 def test_read_level_out_of_range_fails():
     with pytest.raises(MeasureError):
         measure(ramp_ring(1000 * PS, 200 * PS, 100 * PS), VDD, level=0.95)
+
+
+def test_transition_times_of_linear_edges():
+    rise, fall = transition_times(ramp_ring(1000 * PS, 200 * PS, 100 * PS), VDD, start=0.5e-9)
+    print(f"rise {rise / PS:.2f} ps, fall {fall / PS:.2f} ps")
+    assert rise == pytest.approx(160 * PS, abs=ACCURACY)
+    assert fall == pytest.approx(80 * PS, abs=ACCURACY)
+
+
+def test_transition_times_of_a_flat_waveform_fail():
+    flat = ramp_ring(1000 * PS, 200 * PS, 100 * PS)
+    flat = Waveform(flat.time, np.full_like(flat.voltages, 0.5 * VDD), flat.names)
+    with pytest.raises(MeasureError):
+        transition_times(flat, VDD)

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first transistor-level
-cut was built, with its cause and fix. Figures name the run that made them
+These notes keep each design failure met while the circuits were built
+and the core was drawn, with its cause and fix. Figures name the run that made them
 and are from the schematic unless marked otherwise.
 
 Ring and phase buffers
@@ -107,6 +107,144 @@ Edge spacing over corners: attempts
    a spread of 50 ps between slow and fast before any re-centring. It was
    not taken further. The edges row is open with the best figure of
    attempt 4, 28.3 ps at slow_cold.
+
+Edge budget from block runs
+   Whole-circuit sweeps are too slow to size matching, so the terms were
+   measured at block level, each in one ngspice run of many separate
+   instances of one block driven alike. ``ring_mismatch`` holds 20 copies
+   of the ring with its buffers, biased by one mirror and DAC, with the
+   kit's mismatch switched on in one device group at a time (each group's
+   subcircuit shadows the kit's ``mismatch_factor``). The copies take
+   ``vbn`` and ``vbp`` through ideal followers, because twenty rings on
+   one mirror pulled its lines by 9%; this is a characterisation bench and
+   never part of the circuit. ``buffer_mismatch`` holds 60 instances of
+   each candidate buffer driven by ramps with the ring node's slopes near
+   0.8 V (4.4 and 11.4 mV/ps rising and falling at tt, from nominal ring
+   runs) and loaded by 20 fF and one divider clock input. Both ran on the
+   attempt 4 schematic without wire estimates, two samples a corner
+   (``signoff sim signoff/seldro.toml ring_mismatch --samples 2`` and the
+   same for ``buffer_mismatch``), near 1 GHz at each corner.
+
+   Random part of each interval, rms over 40 copies and 400 intervals, in
+   ps (``ring_mismatch``):
+
+   =================  ====  ====  ====  =========
+   Group              tt    slow  fast  slow_cold
+   =================  ====  ====  ====  =========
+   split, no mismatch 9.9   3.0   11.1  15.3
+   headers            2.09  2.12  2.25  2.97
+   footers            0.60  0.45  0.88  0.53
+   NMOS switches      1.89  2.17  1.57  1.69
+   PMOS switches      0.26  0.32  0.26  0.22
+   first inverters    3.23  4.10  2.58  4.31
+   second inverters   1.08  1.67  0.76  2.27
+   all, in quadrature 4.47  5.40  3.95  5.98
+   =================  ====  ====  ====  =========
+
+   The budget allows 2.9 ps. The headers, not the footers, are the largest
+   ring term: the lvt header runs with little overdrive, so its current
+   follows its threshold closely, and it also sets a 1% frequency spread.
+   The buffers' first inverters carry the most.
+
+   Prices (paired runs on the same draws at tt and slow_cold). A first
+   inverter four times as wide (4/4.28 um) with a 8/2.5 um second inverter
+   cuts the buffer's interval sigma from 3.75 to 1.60 ps at tt and from
+   5.79 to 2.28 ps at slow_cold, for 8.3 fF more on each ring node and
+   58 uW more per buffer: 0.26 to 0.42 ps per fF and 0.04 to 0.06 ps per
+   uW. Footers of twice the area at equal current cut their share 2.8
+   times at no ring-node cost, but their share is already small. NMOS
+   switches 1.5 times as wide cut theirs by 15 to 19% and lower the
+   frequency at a fixed code by 18%, since their gate loads the node
+   before them. Headers of twice the area with larger drain junctions
+   pushed the ring into a harmonic mode at 2.1 GHz, so header area can
+   only grow with its drain junction held small.
+
+Edge attempt 6, on the drawn core
+   The drawn core changed the budget more than the sizes did. The first
+   layout, with five shielded full-span node tracks, put 14.6 fF of wiring
+   on every ring node against about 14 fF of devices, and the extracted
+   ring ran at half its schematic frequency, stopping at code 0. The
+   node bundle was moved between the switch rows, over the buffers' first
+   inverters and the clamps, with stubs only as long as their own track
+   and tracks only as long as the longest reach: 11.1 fF per node, within
+   0.86% of each other. Any stage order leaves one node spanning four
+   stage pitches, so equal lengths cost that much on every node.
+
+   With that wiring the ring needs about 1.5 times the current, and the
+   power limit sets what the buffers can have. Sizes tried, extracted,
+   nominal devices (``edges`` and ``range`` benches):
+
+   - Headers 32/0.7 um and footers 25.2/0.7 um for matching, PMOS switches
+     halved: ``vbp`` took over 40 ns to settle on the larger header gates,
+     and at slow the narrower switch let the node swing only to 1.38 V,
+     so f(31) fell to 0.68 GHz. Dropped.
+   - 2 uA DAC units for faster bias settling: 1.94 mW at tt, too close to
+     the limit. The units are back at 1 uA, with the mirror input and its
+     copy equal, so ``I_dac`` itself slews the header gates (settled within
+     20 ns at slow_cold, code 31).
+   - At slow (ss, 1.62 V, 85 C) the top codes run out of switch drive
+     and headroom, so f(31)/f(0) shrinks to 1.4 there against 1.7 to 1.8
+     at the other corners. N_base is now 24, which widens the current
+     range to 2.3 and keeps f(0) under 0.80 GHz and f(31) over 1.25 GHz at
+     every corner.
+   - Buffer first inverters of 4/4.28 um with a 8/2.5 um second inverter
+     gave a split of 35 to 58 ps: the wide NMOS-heavy inverter trips
+     25 to 35 mV lower and its output falls late. Of four trip and second
+     inverter choices (p1/n1 of 3/1.7, 3/1.4, 4/1.4 and 2/1.2 um), 3/1.4
+     with a 4/2.5 um second inverter split least: 7, 10, 14 and 3 ps at
+     tt, slow, fast and slow_cold. A 2/0.93 um first inverter saved only
+     15 uW and split 8 to 26 ps.
+
+   Result of attempt 6 (``signoff run signoff/seldro.toml``, extracted
+   core, 10 mismatch samples a corner): worst interval 7.8 to 19.0 ps at
+   tt, 9.5 to 18.1 at slow, 12.6 to 25.4 at fast and 4.6 to 16.7 at
+   slow_cold, 15 of 40 samples over 15 ps, against 28.3 ps and 18 of 40
+   in attempt 4. Read at 40% and 60% of the supply the worst intervals
+   are 3 to 37 ps, and the outputs rise in 78 to 123 ps against 42 to
+   72 ps falling (10 to 90%), so the 20% rule between rise and fall is
+   not met either.
+
+   The present design: ring as in attempt 4 (headers 25/0.5 um, switches
+   4 and 3 um, footers 18/0.5 um), buffers 3/1.4 um then 4/2.5 um, DAC at
+   1 uA units with N_base 24, mirror input and copy 2.14 um. Figures from
+   the extracted core are in the README's results table. The edges row
+   stays open: the corner spread of the buffers' delay asymmetry leaves
+   about 14 ps before mismatch, and the random part is still above the
+   2.9 ps budget. Closing it needs a buffer whose two edges track the
+   ring over supply and temperature, not more area.
+
+Layout
+------
+
+Ring-node wiring against frequency
+   The first drawn core, with shielded full-span node tracks over the
+   whole row of stages including its dummy columns, carried 14.6 fF of
+   wiring on each ring node. The extracted ring ran at 0.78 to 0.86 GHz at
+   code 31 and stopped at code 0. Keeping only the ring-node capacitors of
+   the extraction gave the same result, and keeping only the header and
+   footer drain capacitors did not, so the node wiring was the cause. The
+   bundle now lies between the switch rows, over the first inverters and
+   the clamps, with each stub ending at its own track and each track only
+   as long as the longest reach (11.1 fF per node).
+
+Node capacitances apart after a size change
+   With the bundle over the local rows, each track row sees a different
+   load below it, and the larger buffers of attempt 6 put the five node
+   capacitances 1.11% apart in the track order chosen for the old sizes.
+   All 120 orders were extracted and (0, 2, 4, 1, 3) gives 0.86%. The
+   order must be checked again with ``make layout-check`` after any change
+   of a size in the core.
+
+Divider that stopped dividing
+   The divider was first drawn as one row with one met3 track per net.
+   Its internal nets carried 10 to 22 fF of wiring, and with the extracted
+   core ``div4`` stayed high, so the logic counted nothing and the
+   calibrate bench never locked. The divider is now two facing rows across
+   a short channel, with its clock gates on one vertical per toggle. Its
+   nets carry 1.4 to 7.7 fF, and it divides at tt and slow at codes 0 and
+   31 on the extracted core. The four dummy clock inputs carry copies of
+   the divider's ``clkb`` vertical and a small plate, sized in extraction
+   to within 1.4% of ``clkb``.
 
 Bias
 ----
@@ -221,6 +359,63 @@ CPU time in CI
    at tt); the analog-only trim search of four 61 ns trials took 62 to
    71 s, about 0.27 s per ns. The calibrate runs set the wall time: at
    8 minutes for the slowest they leave CI well under 30 minutes.
+
+Logic model path lowered by ngspice
+   The calibrate bench gave the logic's model to ``d_cosim`` by its whole
+   path. ngspice lowers the case of a path in ``sim_args``, and in a work
+   folder whose name held capitals the model did not load ("mismatched
+   XSPICE/co-simulator input counts: 10/0"), so the logic ran with no
+   inputs and the bench reported no lock. The bench now links the model
+   into its run folder and names it ``./seldro_cal.vvp``.
+
+CPU time with the drawn core
+   The design run of ``signoff run signoff/seldro.toml`` on 8 cores, with
+   the extracted core, spent 604 s in the spec check. As before, the time
+   from the first to the last file of each run folder stands for that
+   run's CPU time; the sum over each bench's runs is below, not a
+   measurement by the operating system.
+
+   ==========  ====  ============  ======================================
+   Bench       Runs  CPU, minutes  Longest run
+   ==========  ====  ============  ======================================
+   calibrate   4     28.9          519 s
+   edges       40    36.2          93 s (one mismatch sample)
+   startup     14    11.1          58 s
+   range       4     1.6           26 s
+   speedup     1     0.3           20 s
+   ==========  ====  ============  ======================================
+
+   The edges samples search by stepping from an estimate and read their
+   edges from the last trial, which took the bench from 58.5 to 36.2 CPU
+   minutes while the extracted core added nodes.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, with the drawn core
+extracted: ``signoff sim design/crossings.toml range startup divider
+mirror_dac``, at ff with 1.62 V and 85 C, and with the passives against the
+transistors (ff devices with res and cap high, ss devices with res and cap
+low, each at -40 C and 85 C, at 1.98 V and 1.62 V). Every block worked.
+
+==============  ======  =======  ========  =======  =======
+Corner          f(0)    f(31)    Start-up  Divider  vbp
+                GHz     GHz      ns        divides  settles
+==============  ======  =======  ========  =======  =======
+ff_hot_low      0.822   1.439    27.9      yes      21 ns
+ff_rchigh_cold  0.798   1.652    24.6      yes      18 ns
+ff_rchigh_hot   0.819   1.632    28.0      yes      21 ns
+ss_rclow_cold   0.753   1.383    25.6      yes      19 ns
+ss_rclow_hot    0.792   1.252    28.7      yes      22 ns
+==============  ======  =======  ========  =======  =======
+
+f(0) at ff, 1.62 V and 85 C is 0.822 GHz, inside the 0.85 GHz limit but
+over the 0.80 GHz budget. The passive corners hardly move the ring, whose
+only kit passive is the metal resistor of the mirror. The divider bench
+runs the divider's schematic at 0.55, 1 and 2 GHz; the drawn divider is
+exercised by the calibrate bench at the four sign-off corners only. The
+mirror bench's replicas keep the first cut's header and footer sizes, so
+its current ratios there are not the ring's.
 
 Logic
 -----

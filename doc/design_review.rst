@@ -129,7 +129,8 @@ Cases from the second review
        while the search runs it at up to 1.5 GHz / 4 at slow.
      - moderate
      - The flow must constrain ``div4`` as a clock of at most 2.5 ns, and
-       the slack rows must include that domain.
+       the slack rows must include that domain. The extracted core reaches
+       1.65 GHz at code 31 at fast, so the constraint must now be 2.4 ns.
      - The flow rows, which are not built yet (listed in
        ``signoff/pending``).
 
@@ -186,5 +187,120 @@ Found while building
      - None that fits yet: four times the buffer gate cut the ring below
        1 GHz at code 31, and 30% more current to carry three times the
        gate left little of the power limit. Recorded as five attempts in
-       the design notes.
+       the design notes; attempt 6, on the drawn core, is finding A.
      - ``edges`` row, open in ``signoff/pending``.
+
+Findings on the first cut and on the drawn core
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - Edges with mismatch: 28.3 ps worst at slow_cold, 18 of 40 samples
+       over 15 ps, with the buffers' gate on each ring node cut to
+       0.31 um2.
+     - serious
+     - Edge budget measured in block runs (``ring_mismatch``,
+       ``buffer_mismatch``) and priced in fF and uW (design notes, 'Edge
+       budget from block runs'). Buffers of 3/1.4 um then 4/2.5 um and a
+       re-ratioed bias for the drawn core (attempt 6). Not closed: 25.4 ps
+       worst on the extracted core, 15 of 40 samples over.
+     - ``edges`` row, open in ``signoff/pending``.
+   * - B
+     - A design sized at 3 sigma on the schematic's seeds fails on the
+       extracted netlist's new draws.
+     - serious
+     - The row is judged on the extracted core. The second seed set has
+       not been run, because the row already misses (listed in
+       ``signoff/pending``).
+     - ``edges`` on the extracted core.
+   * - C
+     - Centring made on the schematic moves once the core is extracted.
+     - serious
+     - Widths are named ``.param`` values in ``circuits/seldro_core.sp``,
+       which the layout script reads, and the buffer centring (four
+       choices of trip and second inverter) was made on the extracted
+       core.
+     - ``edges`` on the extracted core at four corners.
+   * - D
+     - Equal-length ring wires side by side couple up to twice their
+       capacitance, and the buffers had no rule.
+     - serious
+     - Node tracks with vssa shields between them and every stub shielded;
+       the five node capacitances agree within 0.86% (``make
+       layout-check``). Buffers drawn identically in ring order. The
+       shielded equal-length wiring costs 11.1 fF per node, about as much
+       as the devices.
+     - Extracted node capacitances; ``edges`` on the extracted core.
+   * - E
+     - f(31) restored by a higher mirror ratio after the buffers grow; at
+       slow_cold the header falls toward triode.
+     - serious
+     - Measured on the extracted core: at slow the switches and the header
+       run out of headroom at the top codes, so f(31)/f(0) is 1.4 there.
+       N_base 24 widens the current range instead of raising the ratio.
+       The model's header current against its drain voltage comes with
+       the model.
+     - ``range_code31`` in both configurations (1.25 GHz at slow,
+       extracted).
+   * - F
+     - CI with the extracted core, the 32-code model bench and the rest
+       runs past 30 minutes.
+     - serious
+     - The benches search the code by stepping from an estimate (three to
+       four trials where five and a separate edge run were made); edges
+       fell from 58.5 to 36.2 CPU minutes. Faults aim at ``range`` and
+       LVS.
+     - CPU time of each bench in the design notes.
+   * - G
+     - Buffered outputs rise in 118 to 202 ps and fall in 55 to 95 ps.
+     - moderate
+     - The edges bench prints ``rise_ps`` and ``fall_ps`` and the worst
+       interval at 40% and 60% of the supply. Not closed: 78 to 123 ps
+       rise against 42 to 72 ps fall on the extracted core; the second
+       inverter that equalises them splits the intervals by 35 to 58 ps.
+     - ``edges`` bench figures; ``buffer_rise_fall`` in
+       ``signoff/pending``.
+   * - H
+     - The speed-up at equal current extrapolates past code 31.
+     - moderate
+     - The skewed ring runs at code 0 and the conventional ring steps down
+       from code 31 to equal current, inside both ranges; the ratio at
+       equal code is printed beside it.
+     - ``speedup`` bench (0.91 at equal current, 1.31 at equal code).
+
+Found while drawing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Shielded full-span node tracks put 14.6 fF on each ring node; the
+       extracted ring ran at half its schematic frequency and stopped at
+       code 0.
+     - serious
+     - Bundle moved between the switch rows, stubs and tracks shortened
+       (11.1 fF per node); bias re-ratioed for the heavier node.
+     - ``range`` rows in both configurations.
+   * - 18
+     - The divider drawn as one row of long met3 tracks carried 10 to
+       22 fF on its internal nets, and in the extracted core ``div4``
+       stayed high.
+     - serious
+     - Compact divider with PMOS and NMOS rows facing across a short
+       channel (at most 7.7 fF on any divider net).
+     - ``function`` and ``frequency`` rows (the logic counts ``div4``).

@@ -28,35 +28,46 @@ read the ring where its rising and falling intervals match.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, taken
-from the CI run of `signoff run signoff/seldro.toml` (its table is written
-to `build/signoff/seldro/spec/table.md`). The core has not been drawn or
-extracted yet, so no figure is from an extracted layout, and no figure is
-from the Python model, which is not built yet.
+The ring, its phase buffers and the divider are drawn as one cell,
+`seldro_core` (layout below), and every row below that uses them is taken
+from its extraction (Magic, capacitance only). The mirror and the DAC are
+simulated from their schematics with estimated wire loads. Figures come
+from `signoff run signoff/seldro.toml` as CI runs it (its table is written
+to `build/signoff/seldro/spec/table.md`); no figure is from the Python
+model, which is not built yet.
 
-| Quantity | Specification | Result (schematic) | Bench in that run |
-|---|---|---|---|
-| LOCK at typical, whole circuit with the logic in d_cosim | rises | rises at 541 ns, code 11 | `calibrate`, tt (also `make calibrate`) |
-| LOCK at every corner | rises | rises at tt, slow, fast and slow_cold (codes 11, 10, 11, 16) | `calibrate`, four corners |
-| Calibrated frequency | 0.95 to 1.05 GHz | 0.982 GHz at tt; 0.977 to 0.987 GHz over the corners | `calibrate`, four corners |
-| Analog supply power at typical, locked | at most 2.0 mW | 1.47 mW | `calibrate`, tt |
-| Frequency at code 0, highest corner | at most 0.85 GHz | 0.757 GHz at slow (0.674 to 0.757) | `range`, four corners |
-| Frequency at code 31, lowest corner | at least 1.15 GHz | 1.273 GHz at slow_cold (1.273 to 1.412) | `range`, four corners |
-| Ring start-up after `pd` release, and from 1, 0, 0, 0, 1 | at most 50 ns | 28.4 ns at slow (2.7 to 28.4 over 12 runs) | `startup`, four corners |
-| Worst buffered interval against T/10 | at most 15 ps | **not met**: 28.3 ps at slow_cold (8.0 to 28.3; 18 of 40 samples over) | `edges`, 10 mismatch samples a corner |
-| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: 0.79 | `speedup`, tt |
-| Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | `logic` (`make -s logic`) |
+| Quantity | Specification | Result | Netlist | Bench in that run |
+|---|---|---|---|---|
+| LOCK at typical, whole circuit with the logic in d_cosim | rises | rises at 961 ns, code 6 | extracted core | `calibrate`, tt (also `make calibrate`) |
+| LOCK at every corner | rises | rises at tt, slow, fast and slow_cold (codes 6, 8, 6, 9) | extracted core | `calibrate`, four corners |
+| Calibrated frequency | 0.95 to 1.05 GHz | 0.968 GHz at tt; 0.968 to 0.996 GHz over the corners | extracted core | `calibrate`, four corners |
+| Analog supply power at typical, locked | at most 2.0 mW | 1.84 mW | extracted core | `calibrate`, tt |
+| Frequency at code 0, highest corner | at most 0.85 GHz | 0.798 GHz at fast (0.753 to 0.798) | extracted core | `range`, four corners |
+| Frequency at code 31, lowest corner | at least 1.15 GHz | 1.252 GHz at slow (1.252 to 1.652) | extracted core | `range`, four corners, in both configurations |
+| Ring start-up after `pd` release, and from 1, 0, 0, 0, 1 | at most 50 ns | 28.7 ns at slow (1.4 to 28.7 over 12 runs) | extracted core | `startup`, four corners |
+| The same with mismatch (project row) | at most 50 ns | 29.6 ns (10 samples) | extracted core | `startup`, slow |
+| Worst buffered interval against T/10 | at most 15 ps | **not met**: 25.4 ps at fast (4.6 to 25.4; 15 of 40 samples over) | extracted core | `edges`, 10 mismatch samples a corner |
+| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: 0.91 (1.31 at equal code) | schematic rings | `speedup`, tt |
+| Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | `logic` (`make -s logic`) |
+| Drawn core: DRC, LVS, ring-node capacitances | clean, match, within 1% | clean, match, 0.86% apart (11.1 fF of wiring each) | layout | `signoff run signoff/seldro_core.toml`, `make layout-check` |
+
+The drawn core is 35.0 um by 57.4 um (2009 um2). The ring's five stages
+sit side by side, with the node bundle between the PMOS and NMOS switch
+rows, the buffers above and the divider at the top.
+
+![seldro_core layout](doc/seldro_core_layout.png)
 
 The full table, with every corner and the rows that are still open, is
 printed by `signoff run signoff/seldro.toml` and written to
 `build/signoff/seldro/spec/table.md`. What is not met or not built yet is
-listed, with its reason, in `signoff/pending`.
+listed, with its reason, in `signoff/pending`. The crossing runs outside
+the corner grid are recorded in `doc/design_notes.rst`.
 
 ## Getting started
 
 You need ngspice 45 with its XSPICE code models and the Icarus Verilog
 interface (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, the sky130A
-PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Python 3.11 with numpy and pytest runs the
+PDK under `$PDK_ROOT`, Magic, KLayout's Python module, and the sign-off command `signoff`. Python 3.11 with numpy and pytest runs the
 measurement, the bench scripts and the tests.
 
 Run the whole circuit at typical, calibrating with the logic and printing
@@ -68,8 +79,12 @@ Run the tests (the measurement's own tests and the logic testbench):
 
     make test
 
-Both commands build the logic's simulation model first. Any one bench can
-be run at one corner while you work:
+Both commands build the logic's simulation model and the core's layout
+first. The layout is drawn by `layout/seldro_core.py` into
+`build/gds/seldro_core.gds` with KLayout's Python module
+(`$PYTHON_EXE`); `make layout-check` extracts it and prints the five
+ring-node capacitances. Any one bench can be run at one corner while you
+work:
 
     make bench BENCH=edges CORNER=slow
 
@@ -96,7 +111,9 @@ configuration in `signoff/` and prints `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | One hand-written SPICE subcircuit a block, and the top level `seldro.sp` that only wires them |
+| `circuits/` | One hand-written SPICE subcircuit a block, the drawn core `seldro_core.sp` with its named sizes, and the top level `seldro.sp` that only wires them |
+| `layout/` | The klayout.db script that draws the core, and the script that makes its picture |
+| `design/` | A configuration for the crossing runs outside CI |
 | `rtl/seldro_cal.sv` | Calibration logic, synthesisable SystemVerilog |
 | `tb/` | Self-checking Icarus testbench with a behavioural ring, and the reset test |
 | `benches/` | Plain ngspice decks, the bench fixture and the conventional comparison ring |

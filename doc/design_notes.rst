@@ -204,6 +204,16 @@ Edge attempt 6, on the drawn core
    72 ps falling (10 to 90%), so the 20% rule between rise and fall is
    not met either.
 
+   Sweep after attempt 6 (extracted core, nominal devices, ``edges``
+   bench at four corners): a 7/2.5 um second inverter brings rise and
+   fall within 17% at tt and slow (65/56 and 81/77 ps), though still 30%
+   apart at fast, but with the 3/1.4 um first inverter the split is 15,
+   35, 4 and 31 ps at tt, slow, fast and slow_cold. A wider first NMOS
+   (1.7 and 2.0 um) adds about 15 ps per 0.3 um at every corner, and a
+   6/2.5 um second inverter with a 1.6 um NMOS gives 20, 42, 10 and
+   33 ps. The spread between fast and slow, 31 ps, is larger than with
+   the present buffer, so the present buffer was kept.
+
    The present design: ring as in attempt 4 (headers 25/0.5 um, switches
    4 and 3 um, footers 18/0.5 um), buffers 3/1.4 um then 4/2.5 um, DAC at
    1 uA units with N_base 24, mirror input and copy 2.14 um. Figures from

@@ -95,8 +95,16 @@ def read_values(text: str, name: str) -> list[float]:
     return values
 
 
-BASE_UNITS = 24
 FIRST_TRIAL = 16
+
+
+def base_units() -> int:
+    """N_base of the DAC, as its schematic sets it."""
+    text = (ROOT / "circuits/current_dac.sp").read_text()
+    match = re.search(r"(?m)^\.subckt current_dac .*\bnbase=(\d+)", text)
+    if not match:
+        raise BenchError("circuits/current_dac.sp sets no nbase on current_dac")
+    return int(match.group(1))
 
 
 def code_search(corner: Corner, settle_ns: float = 45.0, periods: int = 8) -> tuple[int, list[tuple[int, float]]]:
@@ -111,6 +119,7 @@ def code_search(corner: Corner, settle_ns: float = 45.0, periods: int = 8) -> tu
     ngspice process runs every trial, so a mismatch sample keeps its draw.
     """
     stop_ns = settle_ns + (periods + 2) * 1.6
+    base = base_units()
     deck = corner.folder / "search.sp"
     lines = deck_preamble(corner, "SELDRO code search") + [
         f".param code={FIRST_TRIAL}",
@@ -164,7 +173,7 @@ def code_search(corner: Corner, settle_ns: float = 45.0, periods: int = 8) -> tu
 
         # after the first trial, jump to the estimate from the DAC current
         "  if trials = 1",
-        f"    let guess = floor(({BASE_UNITS} + code) * target / freq - {BASE_UNITS})",
+        f"    let guess = floor(({base} + code) * target / freq - {base})",
         "    let guess = max(min(guess, 31), 0)",
         "    if guess <> code",
         "      let next = guess",

@@ -235,7 +235,7 @@ def measure(waveform: Waveform, vdd: float, start: float = 0.0, periods: int | N
     if not vdd > 0:
         raise MeasureError(f"vdd must be positive, got {vdd}")
     if hysteresis is not None and not 0 <= hysteresis < min(level, 1 - level) * vdd:
-        raise MeasureError(f"hysteresis must lie between 0 and vdd/2, got {hysteresis}")
+        raise MeasureError(f"hysteresis must lie between 0 and the distance from the read level to a rail, got {hysteresis}")
     if min_periods < 1:
         raise MeasureError(f"min_periods must be at least 1, got {min_periods}")
     if periods is not None and periods < min_periods:

@@ -8,6 +8,10 @@ RTL_DIR := build/rtl
 LOGIC_DIR := build/logic
 RTL_SOURCES := rtl/seldro_cal.sv
 RING_MODEL := tb/seldro_ring_model.sv
+MODEL_DIR := $(LOGIC_DIR)/model
+MODEL_SOURCES := seldro/model.py seldro/blocks.py
+MODEL_CORNERS := tt slow fast slow_cold
+MODEL_TABLES := $(MODEL_CORNERS:%=$(MODEL_DIR)/%.txt)
 
 .PHONY: rtl logic synth-check
 
@@ -28,13 +32,19 @@ $(LOGIC_DIR)/seldro_cal_reset_tb.vvp: $(RTL_SOURCES) $(RING_MODEL) tb/seldro_cal
 	@echo "logic: compiling the reset test"
 	@$(IVERILOG) -g2012 -o $@ $^
 
+# Ring tables from the model and each corner's block runs
+$(MODEL_TABLES): $(MODEL_DIR)/%.txt: $(MODEL_SOURCES) tests/cases/model/blocks_%.json
+	@mkdir -p $(MODEL_DIR)
+	@$(PYTHON) -m seldro.model table --corner $* --out $@
+
 # Run both testbenches and print the figures
 # Each testbench writes its results only after its last case, so a crash or
 # an early stop leaves a result missing and the target fails without figures.
-logic: $(LOGIC_DIR)/seldro_cal_tb.vvp $(LOGIC_DIR)/seldro_cal_reset_tb.vvp
+logic: $(LOGIC_DIR)/seldro_cal_tb.vvp $(LOGIC_DIR)/seldro_cal_reset_tb.vvp $(MODEL_TABLES)
 	@rm -f $(LOGIC_DIR)/*.result
 	@echo "logic: running the calibration testbench"
-	@$(VVP) -n $(LOGIC_DIR)/seldro_cal_tb.vvp +result=$(LOGIC_DIR)/cases.result
+	@$(VVP) -n $(LOGIC_DIR)/seldro_cal_tb.vvp +result=$(LOGIC_DIR)/cases.result \
+	  $(foreach corner,$(MODEL_CORNERS),+model_$(corner)=$(MODEL_DIR)/$(corner).txt)
 	@echo "logic: running the reset test"
 	@$(VVP) -n $(LOGIC_DIR)/seldro_cal_reset_tb.vvp \
 	  +failures=$(LOGIC_DIR)/reset.result +unknown=$(LOGIC_DIR)/unknown.result

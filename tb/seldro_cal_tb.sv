@@ -367,6 +367,23 @@ module seldro_cal_tb;
       $display("  lock wanted after %0d cycles", want_cycles);
   endtask
 
+  // Full search on the model's table of one corner, then the load path from its code
+  // The table is named by +model_CORNER, and a missing or bad one ends the run.
+  task automatic model_case(input string corner);
+    string path, error;
+    logic [4:0] trim_value;
+    if (!$value$plusargs({"model_", corner, "=%s"}, path))
+      $fatal(1, "seldro_cal_tb: no +model_%s table given", corner);
+    ring.read_table(path, error);
+    if (error != "")
+      $fatal(1, "seldro_cal_tb: %s", error);
+    foreach (table_freq[index])
+      table_freq[index] = ring.freq[index];
+    search_case({"model_", corner}, 5.0, 1'b0, 5'd0, -1, -1, 0);
+    trim_value = code | 5'd1;
+    search_case({"model_", corner, "_load"}, 5.0, 1'b1, trim_value, -1, -1, 0);
+  endtask
+
   // pd raised in the middle of a cycle must drop lock and clear the counter at once
   task automatic raise_pd(output int errors);
     @(posedge ref_clk);
@@ -537,6 +554,12 @@ module seldro_cal_tb;
     expect_search(1'b0, 5'd0);
     observe(RUN_CYCLES);
     judge("reset_during_search", 1, -1, 1, step_errors);
+
+    // Model tables at the four corners
+    model_case("tt");
+    model_case("slow");
+    model_case("fast");
+    model_case("slow_cold");
 
     $display("seldro_cal_tb: %0d cases, %0d failed", cases, failures);
     fd = $fopen(result_path, "w");

@@ -22,6 +22,57 @@ module seldro_ring_model (
   real  freq_to = 0.0;
   real  changed_at = 0.0;
 
+  // Read a table file of 32 rows "code freq_ghz"
+  // freq is left as it was unless every row is good; error then says why.
+  task automatic read_table(input string path, output string error);
+    real  values [0:31];
+    int   fd, rows, status, row_code, line_number;
+    real  row_freq;
+    string line, extra;
+    error = "";
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      error = $sformatf("cannot open %s", path);
+      return;
+    end
+    rows = 0;
+    line_number = 0;
+    while (error == "" && $fgets(line, fd) != 0) begin
+      line_number = line_number + 1;
+      if (first_text(line) == 0 || first_text(line) == "#")
+        continue;
+      extra = "";
+      status = $sscanf(line, "%d %f %s", row_code, row_freq, extra);
+      if (status != 2)
+        error = $sformatf("%s line %0d is not \"code freq_ghz\"", path, line_number);
+      else if (rows >= 32)
+        error = $sformatf("%s has more than 32 rows", path);
+      else if (row_code != rows)
+        error = $sformatf("%s line %0d gives code %0d where code %0d is due",
+                          path, line_number, row_code, rows);
+      else if (!(row_freq >= 0.0 && row_freq < 100.0))
+        error = $sformatf("%s line %0d gives %g GHz", path, line_number, row_freq);
+      else begin
+        values[rows] = row_freq;
+        rows = rows + 1;
+      end
+    end
+    $fclose(fd);
+    if (error == "" && rows != 32)
+      error = $sformatf("%s has %0d rows, not 32", path, rows);
+    if (error == "")
+      foreach (values[index])
+        freq[index] = values[index];
+  endtask
+
+  // First character that is not white space, or zero for a blank line
+  function automatic byte first_text(input string line);
+    for (int index = 0; index < line.len(); index++)
+      if (line[index] != " " && line[index] != "\t" && line[index] != "\n" && line[index] != "\r")
+        return line[index];
+    return 0;
+  endfunction
+
   // The divider is held in reset while pd is high.
   assign div4 = toggle & (pd === 1'b0);
 

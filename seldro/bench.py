@@ -80,7 +80,7 @@ def run_ngspice(deck: Path, log: Path) -> str:
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b|failed!|no such vector|singular matrix|timestep too small", line, re.I)]
+              if re.search(r"\berror\b|failed!|no such vector|singular matrix|timestep too small|aborted|without convergence", line, re.I)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise BenchError(f"ngspice failed on {deck.name}: {detail} (log {log})")

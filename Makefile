@@ -7,11 +7,12 @@ CONFIG := signoff/seldro.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic synth-check test calibrate bench signoff clean layout layout-check
+.PHONY: all rtl logic synth-check test calibrate bench signoff clean layout layout-check montecarlo
 
 all: rtl layout
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 CORE_SOURCES := circuits/seldro_core.sp circuits/nsd_ring.sp circuits/phase_buffer.sp circuits/tspc_div4.sp
 
@@ -37,6 +38,17 @@ calibrate: rtl layout
 # any one bench while designing (make bench BENCH=edges CORNER=slow)
 bench: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# calibration Monte Carlo on the model, mismatch samples at every corner
+# Too long for CI; its results are recorded in doc/design_notes.rst.
+MC_SAMPLES ?= 20
+montecarlo: rtl layout
+	@for corner in tt slow fast slow_cold; do \
+	  echo "montecarlo: $$corner, $(MC_SAMPLES) samples"; \
+	  $(SIGNOFF) sim $(CONFIG) montecarlo --corner $$corner --samples $(MC_SAMPLES) \
+	    --out build/montecarlo/$$corner > build/montecarlo_$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m seldro.montecarlo --summary build/montecarlo
 
 # measurement tests and the logic testbench
 test: rtl

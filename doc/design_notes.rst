@@ -427,6 +427,100 @@ exercised by the calibrate bench at the four sign-off corners only. The
 mirror bench's replicas keep the first cut's header and footer sizes, so
 its current ratios there are not the ring's.
 
+Ring model
+----------
+
+The model (``seldro/model.py``) takes the block runs of one corner
+(``seldro/blocks.py``): header and footer currents against drain voltage at
+every code, k and Vt of both switches from a square-law fit over the upper
+half of the gate swing, the charge that moves r0 of the drawn core over the
+full swing, and the first buffer inverter's trip. Each node obeys
+C dV/dt = i_up - i_down. The NMOS switch is the paper's square-law device
+on its input, the footer and header currents are read against the drain
+voltage their switches leave them, and the pre-charge that a rise starts
+from is equation (2) of the large-signal analysis (A Large-Signal Analysis
+for a Ring Oscillator with Negative Skewed Delay, Section 3) over the two
+stage delays that both switches conduct. A rise is driven by the waveform of
+a fall and a fall by that of a rise, iterated until both settle, and the
+period is five rises and five falls plus one empirical addition of 67.2 ps,
+fitted at tt on code 7 and held for every code and corner. Equations (1) and
+(4) for a step input are printed beside the stage delays. The ``model``
+bench compares the model with the extracted ring at all 32 codes in one
+transient, each code held for 20 ns and read over its last 8 ns.
+
+The model row stays unmet at slow_cold after five attempts, all on the same
+ring sweeps (model bench, extracted core, mirror and DAC from their
+schematics); the figures are the worst of 32 codes at tt, slow, fast and
+slow_cold:
+
+Attempt 1, closed-form delays
+   Equations (1) and (4) with each switch and its current source written as
+   one device (their 1/k added, the source as the device that carries its
+   current at full drive), and a factor on the period: 3.7, 16.9, 12.6 and
+   31.4%. For a step input a higher Vt shortens the modelled fall, while in
+   the ring it lengthens it, since the switch then turns on later along its
+   input's edge.
+
+Attempt 2, ramp inputs
+   The input as a ramp at the mid-supply slope and constant currents: 17.4,
+   47.3, 16.9 and 28.6%. The frequency then rose with code far faster than
+   the ring's, because the header at 1.62 V runs short of drain voltage.
+
+Attempt 3, currents against node voltage
+   Switch and source solved in series at each node voltage, ramp inputs: 5.9,
+   13.8, 3.8 and 8.3%.
+
+Attempt 4, edges driving each other
+   Each edge driven by the other's waveform instead of a ramp: 5.3, 11.3,
+   6.5 and 5.8% with a factor on the period, 2.7, 10.1, 3.2 and 4.3% with an
+   addition to it. The input's slow approach to the supply at slow is what
+   the ramps had left out.
+
+Attempt 5, present model
+   The rise's NMOS switch limited by its own gate alone, and the node charge
+   taken with r2 held high so that no drain floats: 2.97, 2.19, 4.86 and
+   5.99% (worst at code 0 at slow_cold, code 31 at fast). No single
+   addition meets both ends, because a larger one lowers the error at the
+   bottom codes of slow_cold and raises it at the top codes of fast.
+
+The model's speed-up at tt is 1.11 at equal code and 0.58 at equal supply
+current, against 1.31 and 0.91 from the ``speedup`` bench (schematic); its
+split at the ring's code is 19 ps at the ring node without the buffers'
+own delays, against 6.4 ps on the buffered outputs of the nominal ring at
+the same code (model bench, tt). Both comparisons are printed by the model
+bench and the datasheet script. The model overstates the split and the
+overlap current, so it is not used to size the buffers.
+
+Block runs with floating drains
+   The first block-run deck held the core with its bias off and r2 free. At
+   every code the operating point then needed a gmin search for the
+   floating header and footer drains, and the deck took four minutes
+   instead of 40 s. The headers and footers are now held half on and r2
+   high, which also stops the node charge from including the stage's own
+   header drain.
+
+Lock and jitter
+---------------
+
+The ``lock`` bench runs the logic in Icarus around a ring whose frequency at
+each code is the model's at that corner, from reset release. A full search
+locks after 111 reference cycles, 2.219 us from reset release when that
+falls 1 ns after a reference edge. The logic testbench also runs a full
+search and the load path on the model's tables at the four corners, made
+by ``python3 -m seldro.model table`` from the block runs kept in
+``tests/cases/model/``.
+
+The ``jitter`` bench holds r0 of the extracted core at half the supply with
+its inputs at the levels of a rise, then of a fall, and runs ``.noise`` with
+the Sparse solver, since ngspice refuses ``.noise`` under KLU. The current
+noise density between 1 and 10 GHz, integrated over each edge's duration
+from the model and divided by that edge's current, gives each edge's timing
+variance (Phase noise and jitter in CMOS ring oscillators, A. A. Abidi).
+Ten edges add as independent for the cell's own devices and coherently for
+the bias. The result is an estimate, about 0.5 ps rms at tt (jitter bench,
+schematic mirror and DAC with the extracted core); ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
 Logic
 -----
 
@@ -437,7 +531,24 @@ Extra window over the lock time
    code of its lowest set bit, which was already counted and kept, so the
    logic now keeps that count's in-band result and locks after 111 cycles.
    The extra window remains for the load path and for a search that ends at
-   code 0.
+   code 0. Such a search locks after 132 cycles (2.64 us, lock testbench
+   with a table slow at every code), over the 2.5 us, but it also means the
+   ring missed its range, and the model puts the search at codes 6 to 8 at
+   the four corners.
+
+Flow
+   ``flow/run_flow.sh`` takes ``rtl/seldro_cal.sv`` through the kit's
+   OpenROAD flow on sky130hd with ``ref_clk`` at 20 ns and ``div4`` at
+   2.4 ns, since code 31 at fast runs the ring at 1.65 GHz, a div4 period
+   of 2.42 ns. The stock half-adder mapping left the div4 counter 0.59 ns
+   short, so the flow maps the incrementer with abc at the 2.4 ns period.
+   The counter's worst path (bit 7's saturation gating bit 5) has 0.09 ns
+   of slack at slow; timed at ss, -40 C, 1.60 V it misses 2.4 ns by
+   0.11 ns. That corner is outside the flow's slow and fast, and the ring
+   there runs at most 1.38 GHz (a 2.9 ns div4 period). The two clocks are
+   declared asynchronous, so the flow does not time the crossings. They are
+   covered by the synchroniser on the window enable and by the DRAIN wait
+   before the count is read.
 
 Speed-up at equal supply current
    The ``speedup`` bench compares the skewed ring with the conventional

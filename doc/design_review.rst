@@ -27,9 +27,10 @@ Findings on the plan
        inverter reads the ring near 0.77 V at tt, the level where the
        ring's own intervals are equal, which sweeps of the ring nodes put
        at 0.77 to 0.83 V over the corners rather than the plan's 0.6 V.
-     - ``edges`` row at every corner, open (see finding 16). The model's
-       interval figure comes with the model bench, which is not built
-       yet.
+     - ``edges`` row at every corner, open (see finding 16). The model
+       bench prints the model's split beside the nominal ring's at every
+       corner; the model overstates it (19 against 6.4 ps at tt), so it
+       is not used for sizing.
    * - 2
      - The same design at 1.62 V and 1.98 V. A fixed ratio and a mid-rail
        trip leave about 20 ps of interval error at each supply end.
@@ -86,23 +87,25 @@ Findings on the plan
        exceeds the budget.
      - moderate
      - N_base = 33, from the spread in frequency per unit current.
-     - ``range_code0`` and ``range_code31`` at every corner. S is printed
-       by the model, which is not built yet.
+     - ``range_code0`` and ``range_code31`` at every corner. The model
+       bench prints the frequency per unit DAC current at code 7
+       (``mhz_per_ua``), whose spread over the corners is S.
    * - 9
      - Power with real buffer internal nodes and the overlap current of the
        skewed stage came to about 1.9 mW.
      - moderate
      - Budget rebuilt at 1.85 mW. The second buffer stage drives 20 fF with
        the slowest edge the budget allows.
-     - ``power`` row. The breakdown by block is not in the datasheet yet.
+     - ``power`` row, and the breakdown by block in ``doc/datasheet.md``.
    * - 10
      - One stage's header current reaching its footer current through
        mismatch latches the ring in 1, 0, 0, 0, 1.
      - moderate
      - Header at 0.58 of the footer current in every stage, below both
        this latch and the second mode of finding 15.
-     - ``startup`` bench from 1, 0, 0, 0, 1 at every corner. The run with
-       mismatch and the model's ratio figure are not built yet.
+     - ``startup`` bench from 1, 0, 0, 0, 1 at every corner, and the
+       project row ``startup_mismatch`` at slow with 10 samples. The model
+       bench prints the ratio at every code (at most 0.60 at fast).
 
 Cases from the second review
 ----------------------------
@@ -246,18 +249,20 @@ Findings on the first cut and on the drawn core
      - Measured on the extracted core: at slow the switches and the header
        run out of headroom at the top codes, so f(31)/f(0) is 1.4 there.
        N_base 24 widens the current range instead of raising the ratio.
-       The model's header current against its drain voltage comes with
-       the model.
+       The model reads the header current against the drain voltage its
+       switch leaves it.
      - ``range_code31`` in both configurations (1.25 GHz at slow,
-       extracted).
+       extracted); ``model`` row, 2.2% at slow and 6.0% at slow_cold,
+       open.
    * - F
      - CI with the extracted core, the 32-code model bench and the rest
        runs past 30 minutes.
      - serious
      - The benches search the code by stepping from an estimate (three to
        four trials where five and a separate edge run were made); edges
-       fell from 58.5 to 36.2 CPU minutes. Faults aim at ``range`` and
-       LVS.
+       fell from 58.5 to 36.2 CPU minutes. The model bench steps the
+       code upward in one transient. Faults aim at ``range``, LVS and the
+       logic bench.
      - CPU time of each bench in the design notes.
    * - G
      - Buffered outputs rise in 118 to 202 ps and fall in 55 to 95 ps.

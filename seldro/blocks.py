@@ -102,15 +102,14 @@ def device(name: str, drain: str, gate: str, source: str, body: str, model: str,
             f"ad={diffusion:g} as={diffusion:g} pd={perimeter:g} ps={perimeter:g}")
 
 
-def deck_lines(corner: bench.Corner) -> list[str]:
+def preamble(corner: bench.Corner, title: str) -> list[str]:
+    return [title, f".include {corner.header}", f".include {corner.netlist}", "vdda vdda 0 {vdd}"]
+
+
+def bias_deck(corner: bench.Corner) -> list[str]:
     sizes = core_sizes()
-    charge_at = 1.0
-    lines = [
-        "SELDRO model block runs",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
+    return preamble(corner, "SELDRO model block runs, bias and devices") + [
         ".param code=0",
-        "vdda vdda 0 {vdd}",
 
         # bias at each code
         "iiref iref 0 10u",
@@ -135,28 +134,10 @@ def deck_lines(corner: bench.Corner) -> list[str]:
         device("xnsw", "nd", "gn", "0", "0", "nfet_01v8", sizes["nswitch_w"], sizes["nswitch_l"]),
         device("xpsw", "pdr", "gp", "vdda", "vdda", "pfet_01v8_lvt", sizes["pswitch_w"], sizes["pswitch_l"]),
 
-        # drawn core with its switches held off, r0 forced over the full swing
-        # pd holds r1, r3 and r4 low, pd_b high leaves r0 free, and r2 is
-        # held high, so the source on r0 carries exactly the charge of that
-        # node. Headers and footers stay half on to keep their drains at the
-        # rails, since floating drains cost a gmin search at every code.
-        "vbnhold vbnhold 0 0.5",
-        "vbphold vbphold 0 {vdd-0.5}",
-        "xcore vbnhold vbphold vdda vdda ph0 ph1 ph2 ph3 ph4 div4 vdda 0 seldro_core",
-        "vhold xcore.r2 0 {vdd}",
-        "cph0 ph0 0 20f", "cph1 ph1 0 20f", "cph2 ph2 0 20f", "cph3 ph3 0 20f", "cph4 ph4 0 20f",
-        f"vforce xcore.r0 0 pwl(0 0 {charge_at}n 0 {charge_at + CHARGE_RAMP_NS}n {{vdd}} 4n {{vdd}})",
-
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-
-        # first buffer inverter's trip, where its output crosses its input
-        f"dc vforce 0 {corner.vdd} 0.002",
-        "let above = v(xcore.xbuf0_mid) - v(xcore.r0)",
-        "meas dc trip when above=0",
-        "echo \"trip: $&trip\"",
         f"dc vgate 0 {corner.vdd} 0.01",
         "wrdata switches.txt i(vnd) i(vpd_drain)",
         f"foreach code {' '.join(str(code) for code in range(CODES))}",
@@ -167,6 +148,36 @@ def deck_lines(corner: bench.Corner) -> list[str]:
         f"  dc vdrain 0 {corner.vdd} {SWEEP_STEP}",
         "  wrdata currents_{$code}.txt i(vdrain) i(bheader)",
         "end",
+        ".endc",
+        ".end",
+    ]
+
+
+def core_deck(corner: bench.Corner) -> list[str]:
+    charge_at = 1.0
+    return preamble(corner, "SELDRO model block runs, drawn core") + [
+        # drawn core with its switches held off, r0 forced over the full swing
+        # pd holds r1, r3 and r4 low, pd_b high leaves r0 free, and r2 is
+        # held high, so the source on r0 carries exactly the charge of that
+        # node. Headers and footers stay half on to keep their drains at the
+        # rails, since floating drains cost a gmin search at every point.
+        "vbnhold vbnhold 0 0.5",
+        "vbphold vbphold 0 {vdd-0.5}",
+        "xcore vbnhold vbphold vdda vdda ph0 ph1 ph2 ph3 ph4 div4 vdda 0 seldro_core",
+        "vhold xcore.r2 0 {vdd}",
+        "cph0 ph0 0 20f", "cph1 ph1 0 20f", "cph2 ph2 0 20f", "cph3 ph3 0 20f", "cph4 ph4 0 20f",
+        f"vforce xcore.r0 0 pwl(0 0 {charge_at}n 0 {charge_at + CHARGE_RAMP_NS}n {{vdd}} 4n {{vdd}})",
+
+        ".control",
+        "set num_threads=1",
+
+        # first buffer inverter's trip, where its output crosses its input
+        f"dc vforce 0 {corner.vdd} 0.002",
+        "let above = v(xcore.xbuf0_mid) - v(xcore.r0)",
+        "meas dc trip when above=0",
+        "echo \"trip: $&trip\"",
+
+        # charge that moves r0 over the full swing
         "tran 5p 4n",
         "let moved = integ(-i(vforce))",
         "meas tran charge find moved at=3.9n",
@@ -174,7 +185,6 @@ def deck_lines(corner: bench.Corner) -> list[str]:
         ".endc",
         ".end",
     ]
-    return lines
 
 
 def read_table(path: Path, columns: int) -> np.ndarray:
@@ -197,10 +207,13 @@ def square_law(gate: np.ndarray, current: np.ndarray, vdd: float) -> tuple[float
 
 
 def run_blocks(corner: bench.Corner) -> BlockRuns:
-    deck = corner.folder / "blocks.sp"
-    deck.write_text("\n".join(deck_lines(corner)) + "\n")
     bench.say("block runs: bias and current copies at every code, switches, node charge, buffer trip")
-    text = bench.run_ngspice(deck, corner.folder / "blocks.log")
+    texts = []
+    for name, lines in (("blocks_bias", bias_deck(corner)), ("blocks_core", core_deck(corner))):
+        deck = corner.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        texts.append(bench.run_ngspice(deck, corner.folder / f"{name}.log"))
+    text = "\n".join(texts)
 
     # switches
     switches = read_table(corner.folder / "switches.txt", 3)

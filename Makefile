@@ -13,6 +13,7 @@ all: rtl layout
 
 include rtl/rtl.mk
 include flow/flow.mk
+include doc/doc.mk
 
 CORE_SOURCES := circuits/seldro_core.sp circuits/nsd_ring.sp circuits/phase_buffer.sp circuits/tspc_div4.sp
 

@@ -20,7 +20,8 @@ vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 set num_threads=1
 
 * code 0
-* A ring that stops reads as 0 GHz, so the search measures may fail.
+* A ring that stops gives no edges, so the search measures may fail. It
+* then prints no frequency, since 0 GHz would pass the code 0 row.
 run
 let half = v(vdda)[0]/2
 let t_first = -1
@@ -33,7 +34,11 @@ if t_first > 0
     let f_code0_ghz = 8/(t_last-t_first)/1e9
   end
 end
-echo "f_code0_ghz = $&f_code0_ghz"
+if f_code0_ghz > 0
+  echo "f_code0_ghz = $&f_code0_ghz"
+else
+  echo "ring stopped at code 0, so no frequency is printed and the row fails"
+end
 
 * code 31
 alterparam code=31
@@ -50,6 +55,10 @@ if t_first > 0
     let f_code31_ghz = 8/(t_last-t_first)/1e9
   end
 end
-echo "f_code31_ghz = $&f_code31_ghz"
+if f_code31_ghz > 0
+  echo "f_code31_ghz = $&f_code31_ghz"
+else
+  echo "ring stopped at code 31, so no frequency is printed and the row fails"
+end
 .endc
 .end

@@ -484,7 +484,7 @@ Attempt 5, present model
    bottom codes of slow_cold and raises it at the top codes of fast.
 
 The model's speed-up at tt is 1.11 at equal code and 0.58 at equal supply
-current, against 1.31 and 0.91 from the ``speedup`` bench (schematic); its
+current, against 1.41 and at most 0.91 from the ``speedup`` bench (schematic); its
 split at the ring's code is 19 ps at the ring node without the buffers'
 own delays, against 6.4 ps on the buffered outputs of the nominal ring at
 the same code (model bench, tt). Both comparisons are printed by the model
@@ -564,7 +564,13 @@ Speed-up at equal supply current
    switches are on, and that overlap is paid for in supply current. The
    paper's factor of about 1.5 is for rings of equal sizing without
    current starving (A Large-Signal Analysis for a Ring Oscillator with
-   Negative Skewed Delay, Sections 4 to 6).
+   Negative Skewed Delay, Sections 4 to 6). With N_base at 24 the bench
+   holds the skewed ring at code 0 and steps the conventional ring down
+   from code 31, but even at code 31 the conventional ring draws 340 uA
+   against the skewed ring's 378 uA, so no equal-current point lies inside
+   the range. The bench then prints f_skew(0)/f_conv(31), 0.907, as an
+   upper bound (``ratio_is_bound`` = 1), beside 1.41 at equal code (CI run
+   of commit bce190a).
 
 Pending row over a stretch row
    The stretch row ``speedup`` was listed in ``signoff/pending`` as

@@ -279,7 +279,9 @@ Findings on the first cut and on the drawn core
      - The skewed ring runs at code 0 and the conventional ring steps down
        from code 31 to equal current, inside both ranges; the ratio at
        equal code is printed beside it.
-     - ``speedup`` bench (0.91 at equal current, 1.31 at equal code).
+     - ``speedup`` bench (1.41 at equal code; at equal current at most
+       0.91, an upper bound, because the conventional ring at code 31
+       draws 340 uA against the skewed ring's 378 uA at code 0).
 
 Found while drawing
 -------------------

@@ -29,12 +29,13 @@ read the ring where its rising and falling intervals match.
 ## Results
 
 The ring, its phase buffers and the divider are drawn as one cell,
-`seldro_core` (layout below), and every row below that uses them is taken
-from its extraction (Magic, capacitance only). The mirror and the DAC are
-simulated from their schematics with estimated wire loads. Figures come
-from `signoff run signoff/seldro.toml` as CI runs it (its table is written
-to `build/signoff/seldro/spec/table.md`); no figure is from the Python
-model, which is not built yet.
+`seldro_core` (layout below), and every transistor row below that uses them
+is taken from its extraction (Magic, capacitance only). The mirror and the
+DAC are simulated from their schematics with estimated wire loads. Figures
+come from `signoff run signoff/seldro.toml` as CI runs it (its table is
+written to `build/signoff/seldro/spec/table.md`); the lock time and the
+jitter come from the Python model, and the model row compares the model
+with the extracted ring. `doc/datasheet.md` has every row at every corner.
 
 | Quantity | Specification | Result | Netlist | Bench in that run |
 |---|---|---|---|---|
@@ -42,13 +43,17 @@ model, which is not built yet.
 | LOCK at every corner | rises | rises at tt, slow, fast and slow_cold (codes 6, 8, 6, 9) | extracted core | `calibrate`, four corners |
 | Calibrated frequency | 0.95 to 1.05 GHz | 0.968 GHz at tt; 0.968 to 0.996 GHz over the corners | extracted core | `calibrate`, four corners |
 | Analog supply power at typical, locked | at most 2.0 mW | 1.84 mW | extracted core | `calibrate`, tt |
+| LOCK after reset release | at most 2.5 us | 2.219 us at every corner | model with the logic in Icarus | `lock`, four corners |
 | Frequency at code 0, highest corner | at most 0.85 GHz | 0.798 GHz at fast (0.753 to 0.798) | extracted core | `range`, four corners |
 | Frequency at code 31, lowest corner | at least 1.15 GHz | 1.252 GHz at slow (1.252 to 1.652) | extracted core | `range`, four corners, in both configurations |
 | Ring start-up after `pd` release, and from 1, 0, 0, 0, 1 | at most 50 ns | 28.7 ns at slow (1.4 to 28.7 over 12 runs) | extracted core | `startup`, four corners |
 | The same with mismatch (project row) | at most 50 ns | 29.6 ns (10 samples) | extracted core | `startup`, slow |
 | Worst buffered interval against T/10 | at most 15 ps | **not met**: 25.4 ps at fast (4.6 to 25.4; 15 of 40 samples over) | extracted core | `edges`, 10 mismatch samples a corner |
-| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: 0.91 (1.31 at equal code) | schematic rings | `speedup`, tt |
+| Model frequency against the transistors, 32 codes | within 5% | **not met**: 5.99% at slow_cold, code 0 (2.97% tt, 2.19% slow, 4.86% fast) | model against extracted core | `model`, four corners |
+| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: at most 0.91, a bound, since the conventional ring at code 31 still draws less current than the skewed ring at code 0 (1.41 at equal code) | schematic rings | `speedup`, tt |
+| Period jitter (stretch), an estimate from `.noise` | at most 2 ps rms | 0.53 ps at tt | model from `.noise` on the extracted core | `jitter`, four corners |
 | Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | `logic` (`make -s logic`) |
+| Logic through the OpenROAD flow: violations, setup and hold slack at slow and fast with a 5% derate | 0, at least 0, at least 0 | 0, +0.09 ns, +0.13 ns (2062 um2, 188 cells) | sky130_fd_sc_hd | `flow` |
 | Drawn core: DRC, LVS, ring-node capacitances | clean, match, within 1% | clean, match, 0.86% apart (11.1 fF of wiring each) | layout | `signoff run signoff/seldro_core.toml`, `make layout-check` |
 
 The drawn core is 35.0 um by 57.4 um (2009 um2). The ring's five stages
@@ -67,8 +72,10 @@ the corner grid are recorded in `doc/design_notes.rst`.
 
 You need ngspice 45 with its XSPICE code models and the Icarus Verilog
 interface (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, the sky130A
-PDK under `$PDK_ROOT`, Magic, KLayout's Python module, and the sign-off command `signoff`. Python 3.11 with numpy and pytest runs the
-measurement, the bench scripts and the tests.
+PDK under `$PDK_ROOT`, Magic, KLayout and its Python module, the OpenROAD
+flow scripts under `$FLOW_HOME` with OpenROAD, and the sign-off command
+`signoff`. Python 3.11 with numpy and pytest runs the measurement, the
+model, the bench scripts and the tests.
 
 Run the whole circuit at typical, calibrating with the logic and printing
 the frequency, `lock` and the analog power:
@@ -87,6 +94,13 @@ ring-node capacitances. Any one bench can be run at one corner while you
 work:
 
     make bench BENCH=edges CORNER=slow
+
+`make flow` takes the logic through the OpenROAD flow on sky130hd and
+prints its violations, slack and area. `make montecarlo` runs the model's
+calibration over mismatch samples at the four corners (about 45 minutes on
+8 cores, not part of CI); its last run is recorded in
+`doc/design_notes.rst`. `make datasheet-plots RUN=build/signoff` remakes the
+datasheet's plots and results table from a finished sign-off run.
 
 ## Sign-off
 
@@ -115,12 +129,13 @@ configuration in `signoff/` and prints `signoff/pending`.
 | `layout/` | The klayout.db script that draws the core, and the script that makes its picture |
 | `design/` | A configuration for the crossing runs outside CI |
 | `rtl/seldro_cal.sv` | Calibration logic, synthesisable SystemVerilog |
-| `tb/` | Self-checking Icarus testbench with a behavioural ring, and the reset test |
+| `flow/` | The OpenROAD flow script, design configuration and constraints for the logic |
+| `tb/` | Self-checking Icarus testbench with a behavioural ring, the lock testbench and the reset test |
 | `benches/` | Plain ngspice decks, the bench fixture and the conventional comparison ring |
-| `seldro/` | Edge and frequency measurement, and the bench scripts for the trim search, calibration, edges and start-up |
-| `tests/` | Tests of the measurement, with generated inputs under `tests/cases/` |
+| `seldro/` | Edge and frequency measurement, the ring model and its block runs, and the bench scripts (trim search, calibration, edges, start-up, model, lock, jitter, Monte Carlo, flow reports) |
+| `tests/` | Tests of the measurement, the model, the jitter conversion, the lock bench and the flow reports, with the project's inputs under `tests/cases/` and the planted faults under `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design notes and the design review table |
+| `doc/` | Datasheet and its plot script, design notes and the design review table |
 
 ## Ports
 

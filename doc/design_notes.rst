@@ -499,6 +499,78 @@ Block runs with floating drains
    high, which also stops the node charge from including the stage's own
    header drain.
 
+Calibration Monte Carlo
+-----------------------
+
+``make montecarlo`` runs the ``montecarlo`` bench at each corner with 20
+mismatch samples: block runs with that sample's draw, the model's table,
+and the logic in Icarus around it from reset release. The run recorded
+here was started on commit 3ecc8c9 (``make montecarlo MC_SAMPLES=20``,
+31 minutes and 169 CPU minutes on 8 cores, shared with other runs). The
+fast and slow_cold samples ran the block runs split into two decks
+(commit c41c1e7). With mismatch, the single deck had needed a gmin search
+at every point of its bias sweeps for the core's nodes, and took about
+four minutes a sample. Every sample locked, and every calibrated frequency lay in the
+5% band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Mean (GHz)
+     - Sigma
+     - Range (GHz)
+     - Locked
+     - Worst lock time
+     - Worst split
+     - Worst header to footer
+   * - tt
+     - 20
+     - 0.9787
+     - 0.82%
+     - 0.9690 to 0.9961
+     - 20
+     - 2.219 us
+     - 25.0 ps
+     - 0.618
+   * - slow
+     - 20
+     - 0.9852
+     - 0.95%
+     - 0.9683 to 0.9967
+     - 20
+     - 2.219 us
+     - 11.5 ps
+     - 0.582
+   * - fast
+     - 20
+     - 0.9785
+     - 1.05%
+     - 0.9641 to 0.9939
+     - 20
+     - 2.219 us
+     - 43.9 ps
+     - 0.623
+   * - slow_cold
+     - 20
+     - 0.9810
+     - 0.67%
+     - 0.9708 to 0.9977
+     - 20
+     - 2.219 us
+     - 9.6 ps
+     - 0.545
+
+Each sample draws one header, one footer and one pair of switches, which
+the model then copies into all five stages, so the spread is that of the
+bias and of one stage, not the stage-to-stage mismatch that sets the edge
+intervals. The split column is the model's own (at the ring node, without
+the buffers) and overstates the nominal split, as the model bench shows;
+it is not the worst edge interval, which only the ``edges`` bench on the
+extracted core gives. The header-to-footer ratio reached 0.62, under the
+0.69 at which the first cut showed a second mode.
+
 Lock and jitter
 ---------------
 

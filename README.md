@@ -97,7 +97,7 @@ work:
 
 `make flow` takes the logic through the OpenROAD flow on sky130hd and
 prints its violations, slack and area. `make montecarlo` runs the model's
-calibration over mismatch samples at the four corners (about 45 minutes on
+calibration over mismatch samples at the four corners (about 30 minutes on
 8 cores, not part of CI); its last run is recorded in
 `doc/design_notes.rst`. `make datasheet-plots RUN=build/signoff` remakes the
 datasheet's plots and results table from a finished sign-off run.

@@ -399,6 +399,15 @@ CPU time with the drawn core
    edges from the last trial, which took the bench from 58.5 to 36.2 CPU
    minutes while the extracted core added nodes.
 
+CPU time with the model, lock, jitter and flow benches
+   The CI run of commit b40af64 took 15.7 minutes on 8 cores (106 CPU
+   minutes, ``time`` of ``.ci/run``), 823 s of it in the spec check of
+   ``signoff/seldro.toml``. Measured from the first to the last file of
+   each run folder as above, under that run's own load: the model bench
+   took 206 to 308 s a corner (block runs and the 660 ns ring sweep), the
+   lock bench 50 to 117 s and the jitter bench 49 to 126 s, both mostly
+   in their block runs, and the flow 79 s on two threads.
+
 Crossings
 ---------
 
@@ -483,7 +492,7 @@ Attempt 5, present model
    addition meets both ends, because a larger one lowers the error at the
    bottom codes of slow_cold and raises it at the top codes of fast.
 
-The model's speed-up at tt is 1.11 at equal code and 0.58 at equal supply
+The model's speed-up at tt is 1.10 at equal code and 0.58 at equal supply
 current, against 1.41 and at most 0.91 from the ``speedup`` bench (schematic); its
 split at the ring's code is 19 ps at the ring node without the buffers'
 own delays, against 6.4 ps on the buffered outputs of the nominal ring at
@@ -589,8 +598,9 @@ noise density between 1 and 10 GHz, integrated over each edge's duration
 from the model and divided by that edge's current, gives each edge's timing
 variance (Phase noise and jitter in CMOS ring oscillators, A. A. Abidi).
 Ten edges add as independent for the cell's own devices and coherently for
-the bias. The result is an estimate, about 0.5 ps rms at tt (jitter bench,
-schematic mirror and DAC with the extracted core); ngspice has no periodic
+the bias. The result is an estimate, 0.47 to 0.51 ps rms over the corners
+(jitter bench in the CI run of commit b40af64, schematic mirror and DAC
+with the extracted core); ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
 Logic

@@ -32,8 +32,8 @@ The ring, its phase buffers and the divider are drawn as one cell,
 `seldro_core` (layout below), and every transistor row below that uses them
 is taken from its extraction (Magic, capacitance only). The mirror and the
 DAC are simulated from their schematics with estimated wire loads. Figures
-come from `signoff run signoff/seldro.toml` as CI runs it (its table is
-written to `build/signoff/seldro/spec/table.md`); the lock time and the
+come from `signoff run signoff/seldro.toml` as CI runs it, last on commit
+b40af64 (its table is written to `build/signoff/seldro/spec/table.md`); the lock time and the
 jitter come from the Python model, and the model row compares the model
 with the extracted ring. `doc/datasheet.md` has every row at every corner.
 
@@ -51,7 +51,7 @@ with the extracted ring. `doc/datasheet.md` has every row at every corner.
 | Worst buffered interval against T/10 | at most 15 ps | **not met**: 25.4 ps at fast (4.6 to 25.4; 15 of 40 samples over) | extracted core | `edges`, 10 mismatch samples a corner |
 | Model frequency against the transistors, 32 codes | within 5% | **not met**: 5.99% at slow_cold, code 0 (2.97% tt, 2.19% slow, 4.86% fast) | model against extracted core | `model`, four corners |
 | Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: at most 0.91, a bound, since the conventional ring at code 31 still draws less current than the skewed ring at code 0 (1.41 at equal code) | schematic rings | `speedup`, tt |
-| Period jitter (stretch), an estimate from `.noise` | at most 2 ps rms | 0.53 ps at tt | model from `.noise` on the extracted core | `jitter`, four corners |
+| Period jitter (stretch), an estimate from `.noise` | at most 2 ps rms | 0.51 ps at tt (0.47 to 0.51 over the corners) | model from `.noise` on the extracted core | `jitter`, four corners |
 | Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | `logic` (`make -s logic`) |
 | Logic through the OpenROAD flow: violations, setup and hold slack at slow and fast with a 5% derate | 0, at least 0, at least 0 | 0, +0.09 ns, +0.13 ns (2062 um2, 188 cells) | sky130_fd_sc_hd | `flow` |
 | Drawn core: DRC, LVS, ring-node capacitances | clean, match, within 1% | clean, match, 0.86% apart (11.1 fF of wiring each) | layout | `signoff run signoff/seldro_core.toml`, `make layout-check` |

@@ -1,0 +1,259 @@
+# SELDRO datasheet
+
+SELDRO is a five-phase ring clock for the column ADCs of a CMOS image
+sensor, built as a hard block on SKY130 at 1.8 V. A five-stage ring of
+negative-skewed-delay cells runs at 1.0 GHz, and its five buffered phases
+give ten edges per period, five rising and five falling, 100 ps apart. The
+column single-slope ADCs interpolate a fine time code from these edges.
+The ring is current starved from a 5-bit current DAC through a cascode
+mirror. At start-up the calibration logic picks the DAC code by a binary
+search, counting the ring divided by four against a 50 MHz reference
+clock, then holds the code and raises `lock`.
+
+To use the block you sink 10 uA from `iref`, apply the 50 MHz reference to
+`ref_clk`, hold `rst_n` low while the supplies come up, and release it.
+About 2.2 us later `lock` rises, and from then on `ph0` to `ph4` carry the
+calibrated clock. The code that was chosen can be read on `code[4:0]`. If
+`lock` stays low, no code brought the ring into the lock band and the
+phases must not be used. Raising `pd` stops the ring and its bias, and
+releasing it starts a full calibration again.
+
+Figures from: the CI run of commit b40af64 (`.ci/run` on a clean clone, `signoff run` on both configurations, 15.7 minutes on 8 cores), except the power breakdown (`power_breakdown` bench, schematic blocks, same commit).
+
+## Pins
+
+The block consists of the analog top level `seldro` (`circuits/seldro.sp`)
+and the calibration logic `seldro_cal` (`rtl/seldro_cal.sv`). You connect
+`code[4:0]` of the logic to `code0` to `code4` of the analog block, and
+`div4_out` of the analog block to `div4` of the logic. The same `pd` drives
+`pd` of the logic and `pd_in` of the analog block.
+
+| Pin | Block | Direction | Function |
+|---|---|---|---|
+| `iref` | seldro | in | Reference current, 10 uA sunk by the external source |
+| `code0` to `code4` | seldro | in | DAC code from the logic, `code0` the least significant bit, buffered by kit cells on `vccd` |
+| `pd_in` | seldro | in | Power-down, active high, buffered by kit cells on `vccd` |
+| `ph0` to `ph4` | seldro | out | Buffered phases, each driving up to 20 fF |
+| `div4_out` | seldro | out | Ring frequency divided by four, taken from `ph0` |
+| `vdda`, `vssa` | seldro | supply | Analog supply and ground |
+| `vccd`, `vssd` | seldro | supply | Supply and ground of the kit cells at the logic boundary |
+| `ref_clk` | seldro_cal | in | 50 MHz reference clock |
+| `rst_n` | seldro_cal | in | Asynchronous reset, active low. Release is synchronised to `ref_clk` |
+| `pd` | seldro_cal | in | Power-down, active high. Resets the search and drops `lock` |
+| `load` | seldro_cal | in | Test path. When high at reset release, the search starts from `trim` |
+| `trim[4:0]` | seldro_cal | in | Starting code for the test path (bits 4 to 1 are used) |
+| `div4` | seldro_cal | in | Divided ring clock from `div4_out` |
+| `code[4:0]` | seldro_cal | out | DAC code, held once the search ends |
+| `lock` | seldro_cal | out | High once the held code has counted inside the lock band |
+
+The logic runs on the sky130_fd_sc_hd cells from `vccd`.
+
+## Operating conditions
+
+| Quantity | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Analog and logic supply, `vdda` and `vccd` | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Reference current sunk from `iref` | | 10 | | uA |
+| Reference clock `ref_clk` | | 50 | | MHz |
+| Load on each of `ph0` to `ph4` | | 20 | | fF |
+
+The testbenches feed `iref` from a source of 1 Mohm in parallel with
+100 fF, and `ref_clk` through 50 ohm with 100 ps edges. The sign-off
+corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C), fast (ff, 1.98 V,
+-40 C) and slow_cold (ss, 1.62 V, -40 C).
+
+## Calibration
+
+After `rst_n` or `pd` is released, the logic waits for the ring and its
+bias to settle, then decides the five code bits from bit 4 down. For each
+bit it sets the trial bit, counts edges of `div4` over a window of 16
+reference cycles, and keeps the bit when the count is below 80, the count
+of a 1.0 GHz ring. The count is exact to one count (1.25%). After bit 0 the
+code is held, and `lock` rises when the count of the held code lies from
+76 to 83, which is 0.95 to 1.05 GHz.
+
+| Step | Reference cycles | Time |
+|---|---|---|
+| Reset synchroniser and start-up wait | 2 + 4 | 120 ns |
+| Each bit (settle, window, drain, decide) | 2 + 16 + 2 + 1 | 420 ns |
+| Five bits and `lock` | 111 | 2.22 us |
+
+The lock time is set by this cycle count and does not depend on the
+corner. The `lock_time` row checks it at the four corners, with the logic
+in Icarus around the ring model. A search that clears all five bits
+counts code 0 once more and ends after 132 cycles (2.64 us). That happens
+only when the ring runs near 1 GHz at code 0, which the range rows
+exclude.
+
+With `load` high at reset release, the code starts at `{trim[4:1], 1}` and
+only bit 0 is decided. `lock` then rises after 27 cycles (540 ns), or after
+48 cycles (960 ns) when bit 0 is cleared, because the code left has not
+been counted yet. The transistor benches use this path so that the whole
+circuit makes only the final decision.
+
+While `pd` is high, the bias is off, the ring nodes are clamped at 1, 0, 1,
+0, 0, the divider is held in reset and `lock` is low. At release only
+stage 4 can switch, so the ring starts in its fundamental mode.
+
+## Results
+
+The table is printed by `python3 doc/plots.py RUN` from a sign-off run of
+both configurations, `signoff/seldro.toml` and `signoff/seldro_core.toml`.
+Each figure is the worst at its corner. Where a row has mismatch samples,
+it is the worst of the samples, and where a bench reports several values
+at a corner (the startup bench runs codes 0 and 31 and a start from 1,
+0, 0, 0, 1), it is the worst of those. The limits are the specification's,
+from `signoff/seldro.limits.toml`, `signoff/seldro_core.limits.toml` and
+the project rows of `signoff/seldro.toml`. Stretch rows gate nothing.
+
+The netlist column is written by signoff, and it needs reading with
+care. signoff marks the rows of `signoff/seldro.toml` schematic, and in
+that configuration the mirror and the DAC are indeed simulated from their
+schematics with estimated wire loads. Note that each bench there that
+instantiates `seldro_core` (calibrate, edges, range, startup, model,
+jitter and lock) takes the core from its extraction (Magic, capacitance
+only). The speedup bench alone compares two schematic rings. The logic and
+flow rows simulate no transistors and are marked configured.
+`signoff/seldro_core.toml` holds the extracted core alone and is marked
+layout. The model, lock_time and jitter rows come from the Python model,
+which takes its parameters from block runs of the extracted core at the
+same corner. Rows that are not met are listed with their reasons in
+`signoff/pending`.
+
+| Configuration | Row | Quantity | Limit | tt | slow | fast | slow_cold | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| seldro | `function_tt` | LOCK rises with the code held and all ten edges in order, whole circuit with the logic in d_cosim | at least 1 | 1 |  |  |  | schematic |
+| seldro | `function` | LOCK rises with the code held and all ten edges in order, whole circuit with the logic in d_cosim | at least 1 | 1 | 1 | 1 | 1 | schematic |
+| seldro | `frequency` | calibrated frequency, extracted, the logic completing the final search decision from a loaded code | 0.95 to 1.05 GHz | 0.968 | 0.9798 | 0.9721 | 0.9964 | schematic |
+| seldro | `power` | analog supply power, locked, extracted | at most 2 mW | 1.839 |  |  |  | schematic |
+| seldro | `lock_time` | LOCK after reset release, model with the logic | at most 2.5 us | 2.219 | 2.219 | 2.219 | 2.219 | schematic |
+| seldro | `range_code31` | frequency at code 31, extracted | at least 1.15 GHz | 1.538 | 1.252 | 1.652 | 1.383 | schematic |
+| seldro | `range_code0` | frequency at code 0, extracted | at most 0.85 GHz | 0.7926 | 0.7918 | 0.7979 | 0.7533 | schematic |
+| seldro | `edges` | worst of the ten buffered edge intervals against T/10, calibrated, extracted, mismatch | at most 15 ps | 19.04 (10 samples) | 18.07 (10 samples) | 25.45 (10 samples) | 16.67 (10 samples) | schematic |
+| seldro | `startup` | ring settled in its fundamental mode after power-down release, codes 0 and 31 | at most 50 ns | 26.7 (worst of 3) | 28.66 (worst of 3) | 24.59 (worst of 3) | 25.63 (worst of 3) | schematic |
+| seldro | `model` | model frequency against the transistors, worst of all 32 codes | at most 5 % | 2.972 | 2.183 | 4.86 | 5.995 | schematic |
+| seldro | `jitter` | estimated period jitter, rms, model from .noise on one delay cell | at most 2 ps, stretch | 0.5079 | 0.4824 | 0.4876 | 0.4652 | schematic |
+| seldro | `speedup` | NSD ring frequency over a conventional ring at equal supply current and load | at least 1.3, stretch | 0.9071 |  |  |  | schematic |
+| seldro | `logic_failures` | failed checks of the self-checking bench around the model | at most 0 | 0 |  |  |  | configured |
+| seldro | `logic_unknowns` | outputs unknown after reset | at most 0 | 0 |  |  |  | configured |
+| seldro | `flow_violations` | routing and antenna violations after the kit's OpenROAD flow | at most 0 | 0 |  |  |  | configured |
+| seldro | `flow_setup_slack` | worst setup slack at slow and fast with a 5% derate | at least 0 ns | 0.0906 |  |  |  | configured |
+| seldro | `flow_hold_slack` | worst hold slack at slow and fast with a 5% derate | at least 0 ns | 0.1286 |  |  |  | configured |
+| seldro | `startup_mismatch` | ring settled in its fundamental mode after pd release at codes 0 and 31 and from 1, 0, 0, 0, 1, with mismatch | at most 50 ns |  | 29.62 (10 samples) |  |  | schematic |
+| seldro_core | `range_code31` | frequency at code 31 of the extracted core, the mirror and DAC from their schematics | at least 1.15 GHz | 1.539 | 1.252 | 1.652 | 1.383 | layout |
+
+## Frequency against code
+
+![Frequency against code](frequency_vs_code.png)
+
+The plot shows the ring frequency at each DAC code at the four corners,
+from the transistors (points) and from the Python model (lines). It is
+drawn from the `model` bench of the run named above, which simulates the
+ring with the extracted core, the mirror and the DAC at all 32 codes in one
+transient. The `model` row holds the worst difference between the two.
+
+## Edge intervals
+
+![Buffered edge intervals](edge_intervals.png)
+
+The ten buffered edge intervals of each mismatch sample are drawn at the
+four corners as their difference from T/10, where T is the period of that
+sample at its calibrated code. The band is the specification's 15 ps. The
+intervals come from the `edges` bench of the run named above (extracted
+core, 10 mismatch samples a corner), read at half the supply on the
+20 fF outputs.
+
+## Area
+
+![seldro_core layout](seldro_core_layout.png)
+
+| Part | Area, um2 | Source |
+|---|---|---|
+| Analog core (`seldro_core`), drawn | 2009 | LVS of the drawn cell, signoff/seldro_core.toml |
+| Calibration logic, 188 cells without tap and fill cells | 2062 | flow bench, OpenROAD on sky130hd |
+
+The analog core holds the ring with its headers, footers and clamps, the
+five phase buffers and the divider with its four dummy clock inputs. It is
+drawn by `layout/seldro_core.py`, which also prints its size. The mirror
+and the DAC are simulated from their schematics with estimated wire loads
+and are not part of the drawn cell. The logic area is the sum of the standard
+cells that the kit's OpenROAD flow places on sky130hd, without tap,
+endcap, antenna and fill cells, as the flow bench prints it.
+
+## Power by block
+
+The extracted core has one `vdda` port, so its current cannot be split by
+block. The breakdown below is therefore taken from the schematic blocks,
+each on a separate supply source, at tt and at the code that the calibrate
+bench holds at tt on the extracted core. The deck is
+`benches/power_breakdown.sp`:
+
+    signoff sim signoff/seldro.toml power_breakdown --corner tt --schematic --out build/power
+
+Schematic blocks at tt, code 6, ring at 1.563 GHz (power_breakdown bench):
+
+| Block | Supply current, uA | Power, uW |
+|---|---|---|
+| DAC | 68.5 | 123 |
+| Mirror | 34.1 | 61 |
+| Ring | 445.5 | 802 |
+| Five phase buffers | 552.2 | 994 |
+| Divider and its four dummy inputs | 56.7 | 102 |
+| Total | 1157.1 | 2083 |
+
+Add `--at code=N` to the command for another code. The DAC figure includes
+the 10 uA reference current, which flows from `vdda` through the DAC's
+reference diodes into `iref`, and it does not change with the code because
+unused units are steered to a dump. The schematic core carries none of the
+drawn wiring (about 11 fF on each ring node), so at the same code it runs
+faster than the extracted core, and the buffers and the divider, whose
+current follows the frequency, read high. For the analog supply power of
+the block, use the `power` row of the results, which comes from the whole
+circuit with the extracted core. The DAC and the mirror draw the same
+current whatever the ring's load, so of the 1.839 mW of the `power` row
+about 0.18 mW is bias and about 1.66 mW is the drawn core (ring, buffers
+and divider together) at 0.968 GHz.
+
+## Model against the benches
+
+The `model` bench prints the model's speed-up over the conventional ring
+and its edge split beside the transistor figures. At tt the model gives
+1.10 at equal code and 0.58 at equal supply current, where the `speedup`
+bench gives 1.41 at equal code and at most 0.91 at equal current (schematic
+rings, an upper bound because no equal-current point lies inside the code
+range). The model's split at the ring's calibrated code is 19 ps at the
+ring node, without the buffers' own delays, where the nominal extracted
+ring gives 6.4 ps on the buffered outputs at the same code. The model
+overstates both the overlap current of the skewed stage and the split, so
+it is used for frequency and lock, not for sizing the buffers. The
+frequency per unit DAC current at code 7 lies from 31.2 MHz/uA (slow) to
+32.9 MHz/uA (fast) in the model, so the spread S of the DAC range is
+about 1.05 over the corners.
+
+## Jitter
+
+The period jitter in the `jitter` row is an estimate from `.noise`, since
+ngspice has no periodic noise analysis and its devices are silent in a
+transient. The jitter bench holds stage 0 of the extracted ring at half the
+supply, with the other ring nodes held as they are during its rise and
+during its fall, and runs `.noise` on the current into that node at the
+code that the model calibrates to. The ring model gives the duration and
+current of each edge, and the noise of the ten edges of one period is
+added, the noise of the shared bias coherently. Use the figure as an
+estimate of the random period jitter, not as a simulated one.
+
+## Regenerating the tables and plots
+
+The plots and tables are made from a sign-off run of both configurations:
+
+    signoff run signoff/seldro.toml
+    signoff run signoff/seldro_core.toml
+    signoff sim signoff/seldro.toml power_breakdown --corner tt --schematic --out build/power
+    make datasheet-plots RUN=build/signoff POWER=build/power
+
+`doc/plots.py` writes `doc/frequency_vs_code.png` and
+`doc/edge_intervals.png`, and prints the results, area and power tables on
+stdout. It stops with an error when a file is missing, a row has no value
+at one of its corners or a line cannot be read. The layout picture is made
+by `make doc/seldro_core_layout.png`.

@@ -289,6 +289,14 @@ Trim search read before the bias settled
    takes no charge when a bit changes, and the search reads the ring 45 ns
    after each change, a little more than the 40 ns the logic gives it.
 
+Range row passed by a stopped ring
+   The range deck printed 0 GHz for a ring that gave no edges, and 0 GHz
+   meets the code 0 row (at most 0.85 GHz). A ring stopped at code 0 would
+   have passed it. The deck now prints no frequency for a stopped ring, so
+   the row reads as not measured and fails. The planted mirror faults stop
+   the ring at code 31 too and are still caught (range run at slow on a
+   patched copy).
+
 Whole circuit stopped by a vanishing time step
    The first whole-circuit runs at tt stopped at 961 ns, where ``lock``
    rose after the extra window, with "timestep too small" (6e-24 s) on an

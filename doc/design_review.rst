@@ -311,3 +311,46 @@ Found while drawing
      - Compact divider with PMOS and NMOS rows facing across a short
        channel (at most 7.7 fF on any divider net).
      - ``function`` and ``frequency`` rows (the logic counts ``div4``).
+
+Found while building the model, the flow and the datasheet
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 19
+     - A ring that stops at code 0 gives no edges; the range deck printed
+       0 GHz, which meets the code 0 row.
+     - serious
+     - The deck prints no frequency for a stopped ring, so the row reads
+       as not measured and fails.
+     - ``range`` rows; both planted mirror faults.
+   * - 20
+     - The speed-up bench found no equal-current point inside the code
+       range and printed f_skew(0)/f_conv(31), while the documents called
+       it the ratio at equal current.
+     - moderate
+     - Documents and the pending row call 0.907 an upper bound and give
+       1.41 at equal code.
+     - ``speedup`` bench (``ratio_is_bound``).
+   * - 21
+     - The div4 counter at ss, -40 C, 1.60 V misses the 2.4 ns clock by
+       0.11 ns (saturation bit gating the increment).
+     - moderate
+     - None yet. The flow times slow and fast as the locked rows ask, and
+       at that corner the ring runs at most 1.38 GHz (a 2.9 ns period).
+       A registered saturation flag would give margin.
+     - ``flow`` bench at slow and fast; the corner is recorded in the
+       design notes.
+   * - 22
+     - The model with one constant over 32 codes and four corners misses
+       5% at the bottom codes of slow_cold.
+     - moderate
+     - Five attempts recorded; the row stays open with 5.995%.
+     - ``model`` row, ``signoff/pending``.

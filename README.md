@@ -110,7 +110,9 @@ typical, slow, fast and slow_cold corners, with a fixed-seed mismatch run
 where the specification asks for one, and holds each figure to the locked
 limits in `signoff/seldro.limits.toml`. Only a run whose last line reads
 SIGNOFF PASS is signed off. While rows are open in `signoff/pending` the
-last line reads SIGNOFF OPEN. CI runs `.ci/run`, which installs what it
+last line reads SIGNOFF OPEN, and `signoff run signoff/seldro.toml
+--release` ends SIGNOFF FAIL, because a release takes no open row; the
+drawn core's configuration passes `--release`. CI runs `.ci/run`, which installs what it
 uses, builds from source, runs `make test`, runs `signoff run` on each
 configuration in `signoff/` and prints `signoff/pending`.
 

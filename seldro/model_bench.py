@@ -3,13 +3,10 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from pathlib import Path
-
-import numpy as np
 
 from seldro import bench, blocks, measure, model
 
-CODES = 32
+CODES = model.CODES
 START_NS = 40.0
 STEP_NS = 20.0
 WINDOW_NS = 8.0
@@ -83,10 +80,10 @@ def read_sweep(waveform: measure.Waveform, vdd: float) -> list[RingPoint]:
 
         # compare the two halves of the window to show the step has settled
         half = edges.size // 2
-        first = (half - 1) / (edges[half - 1] - edges[0]) if half > 1 else np.nan
+        first = (half - 1) / (edges[half - 1] - edges[0])
         second = (edges.size - half - 1) / (edges[-1] - edges[half])
         frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        drift = (second - first) / frequency if half > 1 else 0.0
+        drift = (second - first) / frequency
         points.append(RingPoint(code, frequency, drift))
     return points
 

@@ -203,6 +203,30 @@ def code_search(corner: Corner, settle_ns: float = 45.0, periods: int = 8) -> tu
     return result, trials
 
 
+def code_run(corner: Corner, code: int, settle_ns: float, periods: int = 8, name: str = "final") -> Path:
+    """One run at a fixed code from pd release, phases written to phases_NAME.txt."""
+    stop_ns = settle_ns + (periods + 2) * 1.6
+    deck = corner.folder / f"{name}.sp"
+    lines = deck_preamble(corner, f"SELDRO run at code {code}") + [
+        f".param code={code}",
+        *code_sources(),
+        "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
+        ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)",
+        f".tran 10p {stop_ns:.1f}n {settle_ns - 5:.1f}n",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata phases_{name}.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, corner.folder / f"{name}.log")
+    return corner.folder / f"phases_{name}.txt"
+
+
 def main_guard(function) -> None:
     """Run a bench entry point; a failure prints no figures and exits non-zero."""
     from seldro.measure import MeasureError

@@ -2,9 +2,6 @@
 
 from __future__ import annotations
 
-import subprocess
-from pathlib import Path
-
 from seldro import bench, measure
 
 VVP = bench.ROOT / "build/rtl/seldro_cal.vvp"

@@ -307,6 +307,84 @@ def measure(waveform: Waveform, vdd: float, start: float = 0.0, periods: int | N
     )
 
 
+@dataclass(frozen=True)
+class DutyErrors:
+    split: float
+    duty: tuple[float, ...]
+    delay: tuple[float, ...]
+
+
+def phase_slots(phase: int) -> tuple[int, int]:
+    """Slots of one phase's rising and falling edges within a period."""
+    if phase % 2 == 0:
+        return phase, phase + 5
+    return phase + 5, phase
+
+
+def duty_errors(result: Measurement) -> DutyErrors:
+    """Each phase's duty and delay error, and the split, from mean intervals.
+
+    A phase's duty error is its high time less T/2, and the split is their
+    mean over the five phases, so a split s alternates the intervals as
+    T/10 - s and T/10 + s. A phase's delay error is the shift of the centre
+    of its high pulse from its place in the ring, less the mean shift.
+    """
+    if len(result.intervals) != SLOTS:
+        raise MeasureError(f"expected {SLOTS} intervals, got {len(result.intervals)}")
+    period = result.period
+    offsets = np.concatenate(([0.0], np.cumsum(result.intervals)))
+    if abs(offsets[-1] - period) > 1e-6 * period:
+        raise MeasureError(f"intervals add up to {offsets[-1]:.6g} s, not the period {period:.6g} s")
+
+    duty, centres = [], []
+    for phase in range(5):
+        rise, fall = phase_slots(phase)
+        high = (offsets[fall] - offsets[rise]) % period
+        duty.append(high - period / 2)
+        centre = offsets[rise] + high / 2 - (rise * period / SLOTS + period / 4)
+        centres.append((centre + period / 2) % period - period / 2)
+
+    # only the phases' shifts against each other count
+    common = float(np.mean(centres))
+    return DutyErrors(
+        split=float(np.mean(duty)),
+        duty=tuple(float(value) for value in duty),
+        delay=tuple(float(value - common) for value in centres),
+    )
+
+
+@dataclass(frozen=True)
+class Pulses:
+    centre: np.ndarray
+    duty_error: np.ndarray
+    phase: np.ndarray
+
+
+def pulse_duty(waveform: Waveform, vdd: float, start: float = 0.0) -> Pulses:
+    """Every whole high pulse of every phase: its centre and its duty error.
+
+    A pulse's duty error is its high time less half of the period from its
+    rising edge to the next one, both read at half the supply.
+    """
+    centres, errors, phases = [], [], []
+    for phase, voltage in enumerate(waveform.voltages):
+        rising, falling = find_edges(waveform.time, voltage, vdd)
+        rising = rising[rising >= start]
+        for this, following in zip(rising[:-1], rising[1:]):
+            fall = falling[(falling > this) & (falling < following)]
+            if fall.size != 1:
+                raise MeasureError(f"{waveform.names[phase]} has {fall.size} falling edges between "
+                                   f"its rising edges at {this:.6g} s and {following:.6g} s")
+            high = fall[0] - this
+            centres.append(this + high / 2)
+            errors.append(high - (following - this) / 2)
+            phases.append(phase)
+    if not centres:
+        raise MeasureError(f"no whole high pulse after {start:g} s")
+    order = np.argsort(centres)
+    return Pulses(np.array(centres)[order], np.array(errors)[order], np.array(phases)[order])
+
+
 def transition_times(waveform: Waveform, vdd: float, start: float = 0.0) -> tuple[float, float]:
     """Mean 10 to 90% rise time and 90 to 10% fall time over every phase.
 

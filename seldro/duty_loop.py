@@ -108,6 +108,14 @@ def settle(time, mean, event: float, end: float, tolerance: float, final_window:
     return Settling(settled, final, overshoot, exits)
 
 
+def window(waveform: measure.Waveform, start: float, end: float) -> measure.Waveform:
+    """The part of a waveform from start to end."""
+    keep = (waveform.time >= start) & (waveform.time <= end)
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError(f"no samples between {start:g} s and {end:g} s")
+    return measure.Waveform(waveform.time[keep], waveform.voltages[:, keep], waveform.names)
+
+
 def split_gain(pulses: measure.Pulses, time, vdcc, start: float, end: float) -> float:
     """Split per volt of vdcc, from the pulses of one window.
 
@@ -183,7 +191,7 @@ def run() -> None:
     bench.say(f"split gain {gain * 1e9:.3f} ps/mV, band {tolerance * 1e3:.3f} mV")
 
     # settling of the running mean in both windows
-    final_release = measure.measure(phases, corner.vdd, start=step - 12e-9, min_periods=5)
+    final_release = measure.measure(window(phases, step - 12e-9, step), corner.vdd, min_periods=5)
     period = final_release.period
     mean_time, mean = running_mean(time, level, MEAN_PERIODS * period, period / 50)
     results = {}
@@ -198,7 +206,7 @@ def run() -> None:
                       f"overshoot {result.overshoot * 1e3:.2f} mV, {result.exits} band exits")
 
     # split at the end of each window
-    final_step = measure.measure(phases, corner.vdd, start=stop - 12e-9, min_periods=5)
+    final_step = measure.measure(window(phases, stop - 12e-9, stop), corner.vdd, min_periods=5)
     regulating = {}
     for name, result in (("release", final_release), ("step", final_step)):
         split = measure.duty_errors(result).split

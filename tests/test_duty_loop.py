@@ -128,3 +128,13 @@ def test_pulse_duty_of_a_dead_ring_fails():
     flat = Waveform(waveform.time, np.zeros_like(waveform.voltages), waveform.names)
     with pytest.raises(MeasureError):
         pulse_duty(flat, VDD)
+
+
+def test_window_keeps_only_its_stretch():
+    from seldro.duty_loop import window
+    waveform = skewed_ring(1000 * PS, periods=10)
+    part = window(waveform, 2 * NS, 5 * NS)
+    assert part.time[0] >= 2 * NS and part.time[-1] <= 5 * NS
+    assert part.voltages.shape == (5, part.time.size)
+    with pytest.raises(MeasureError):
+        window(waveform, 50 * NS, 60 * NS)

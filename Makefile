@@ -15,7 +15,8 @@ include rtl/rtl.mk
 include flow/flow.mk
 include doc/doc.mk
 
-CORE_SOURCES := circuits/seldro_core.sp circuits/nsd_ring.sp circuits/phase_buffer.sp circuits/tspc_div4.sp
+CORE_SOURCES := circuits/seldro_core.sp circuits/nsd_ring.sp circuits/phase_buffer.sp circuits/tspc_div4.sp \
+	circuits/duty_loop.sp
 
 # drawn core
 layout: build/gds/seldro_core.gds

@@ -12,7 +12,7 @@ riref iref 0 1meg
 ciref iref 0 100f
 
 * device under test
-xdut iref code0 code1 code2 code3 code4 pd_in ph0 ph1 ph2 ph3 ph4 div4_out vdda 0 vccd 0 seldro
+xdut iref code0 code1 code2 code3 code4 pd_in ph0 ph1 ph2 ph3 ph4 div4_out vdcc vdda 0 vccd 0 seldro
 
 * column loads
 cph0 ph0 0 20f

@@ -19,6 +19,7 @@ vbuf2 buffer2_supply 0 {vdd}
 vbuf3 buffer3_supply 0 {vdd}
 vbuf4 buffer4_supply 0 {vdd}
 vdiv divider_supply 0 {vdd}
+vloop loop_supply 0 {vdd}
 vccd vccd 0 {vdd}
 
 * reference current
@@ -52,11 +53,15 @@ xmir idac vbn vbp pd mirror_supply 0 starve_mirror
 
 * ring and phase buffers
 xring r0 r1 r2 r3 r4 vbn vbp pd pd_b ring_supply 0 nsd_ring
-xbuf0 r0 ph0 buffer0_supply 0 phase_buffer
-xbuf1 r1 ph1 buffer1_supply 0 phase_buffer
-xbuf2 r2 ph2 buffer2_supply 0 phase_buffer
-xbuf3 r3 ph3 buffer3_supply 0 phase_buffer
-xbuf4 r4 ph4 buffer4_supply 0 phase_buffer
+xbuf0 r0 ph0 vdcc buffer0_supply 0 phase_buffer
+xbuf1 r1 ph1 vdcc buffer1_supply 0 phase_buffer
+xbuf2 r2 ph2 vdcc buffer2_supply 0 phase_buffer
+xbuf3 r3 ph3 vdcc buffer3_supply 0 phase_buffer
+xbuf4 r4 ph4 vdcc buffer4_supply 0 phase_buffer
+
+* duty loop
+* Its summing legs draw their current through the buffers' supplies.
+xloop ph0 ph1 ph2 ph3 ph4 iref pd vdcc loop_supply 0 duty_loop
 
 * divider with its four dummy clock inputs
 xdiv ph0 div4 pd divider_supply 0 tspc_div4
@@ -83,7 +88,7 @@ cwpb pd_b 0 5f
 cwid idac 0 5f
 cwdv div4 0 3f
 
-.save v(ph0) v(ring_supply) v(code_value) i(vdac) i(vmir) i(vring) i(vbuf0) i(vbuf1) i(vbuf2) i(vbuf3) i(vbuf4) i(vdiv)
+.save v(ph0) v(ring_supply) v(code_value) i(vdac) i(vmir) i(vring) i(vbuf0) i(vbuf1) i(vbuf2) i(vbuf3) i(vbuf4) i(vdiv) i(vloop)
 .tran 10p 50n
 
 .control
@@ -107,6 +112,7 @@ meas tran buffer2_amps avg i(vbuf2) from=$&t_first to=$&t_last
 meas tran buffer3_amps avg i(vbuf3) from=$&t_first to=$&t_last
 meas tran buffer4_amps avg i(vbuf4) from=$&t_first to=$&t_last
 meas tran divider_amps avg i(vdiv) from=$&t_first to=$&t_last
+meas tran loop_amps avg i(vloop) from=$&t_first to=$&t_last
 
 * report in uA, sourced current positive
 let dac_ua = -dac_amps*1e6
@@ -119,7 +125,8 @@ let buffer3_ua = -buffer3_amps*1e6
 let buffer4_ua = -buffer4_amps*1e6
 let buffers_ua = buffer0_ua+buffer1_ua+buffer2_ua+buffer3_ua+buffer4_ua
 let divider_ua = -divider_amps*1e6
-let total_ua = dac_ua+mirror_ua+ring_ua+buffers_ua+divider_ua
+let loop_ua = -loop_amps*1e6
+let total_ua = dac_ua+mirror_ua+ring_ua+buffers_ua+divider_ua+loop_ua
 let total_mw = total_ua*supply/1000
 echo "buffer currents: $&buffer0_ua $&buffer1_ua $&buffer2_ua $&buffer3_ua $&buffer4_ua uA"
 let code_used = v(code_value)[0]
@@ -130,6 +137,7 @@ echo "mirror_ua = $&mirror_ua"
 echo "ring_ua = $&ring_ua"
 echo "buffers_ua = $&buffers_ua"
 echo "divider_ua = $&divider_ua"
+echo "loop_ua = $&loop_ua"
 echo "total_ua = $&total_ua"
 echo "total_mw = $&total_mw"
 .endc

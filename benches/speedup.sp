@@ -12,6 +12,11 @@ vccd vccd 0 {vdd}
 vskew skew_supply 0 {vdd}
 vconv conv_supply 0 {vdd}
 
+* buffer correction held near the duty loop's level at tt
+* The buffers are only the rings' loads here, and vdcc moves the ring
+* frequency by well under 1%.
+vvdcc vdcc 0 0.75
+
 * power-down, released at 2 ns
 vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 xbpd pd_in 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
@@ -29,11 +34,11 @@ vs4 s4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 xdac1 iref1 s0 s1 s2 s3 s4 pd idac1 vdda 0 current_dac
 xmir1 idac1 vbn1 vbp1 pd vdda 0 starve_mirror
 xskew a0 a1 a2 a3 a4 vbn1 vbp1 pd pd_b skew_supply 0 nsd_ring
-xba0 a0 pa0 vdda 0 phase_buffer
-xba1 a1 pa1 vdda 0 phase_buffer
-xba2 a2 pa2 vdda 0 phase_buffer
-xba3 a3 pa3 vdda 0 phase_buffer
-xba4 a4 pa4 vdda 0 phase_buffer
+xba0 a0 pa0 vdcc vdda 0 phase_buffer
+xba1 a1 pa1 vdcc vdda 0 phase_buffer
+xba2 a2 pa2 vdcc vdda 0 phase_buffer
+xba3 a3 pa3 vdcc vdda 0 phase_buffer
+xba4 a4 pa4 vdcc vdda 0 phase_buffer
 cpa0 pa0 0 20f
 cpa1 pa1 0 20f
 cpa2 pa2 0 20f
@@ -52,11 +57,11 @@ vt4 t4 0 {vdd*(floor(other/16)-2*floor(other/32))}
 xdac2 iref2 t0 t1 t2 t3 t4 pd idac2 vdda 0 current_dac
 xmir2 idac2 vbn2 vbp2 pd vdda 0 starve_mirror
 xconv c0 c1 c2 c3 c4 vbn2 vbp2 pd pd_b conv_supply 0 conventional_ring
-xbc0 c0 pc0 vdda 0 phase_buffer
-xbc1 c1 pc1 vdda 0 phase_buffer
-xbc2 c2 pc2 vdda 0 phase_buffer
-xbc3 c3 pc3 vdda 0 phase_buffer
-xbc4 c4 pc4 vdda 0 phase_buffer
+xbc0 c0 pc0 vdcc vdda 0 phase_buffer
+xbc1 c1 pc1 vdcc vdda 0 phase_buffer
+xbc2 c2 pc2 vdcc vdda 0 phase_buffer
+xbc3 c3 pc3 vdcc vdda 0 phase_buffer
+xbc4 c4 pc4 vdcc vdda 0 phase_buffer
 cpc0 pc0 0 20f
 cpc1 pc1 0 20f
 cpc2 pc2 0 20f

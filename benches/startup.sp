@@ -14,8 +14,11 @@ vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vpd pd_in 0 pwl(0 {vdd*hold} 2n {vdd*hold} 2.1n 0)
 
 * latch candidate
-* The clamps overwrite it within the first nanosecond when hold=1.
-.ic v(xdut.xcore.r0)={vdd} v(xdut.xcore.r1)=0 v(xdut.xcore.r2)=0 v(xdut.xcore.r3)=0 v(xdut.xcore.r4)={vdd}
+* The clamps overwrite it within the first nanosecond when hold=1. With
+* hold=0 the duty loop is never held, so vdcc starts where a running loop
+* would leave it: 0.5 V, below the buffers' cut-off at every corner (lowest
+* 0.56 V at slow_cold, buffer_vdcc bench).
+.ic v(vdcc)=0.5 v(xdut.xcore.xphases_r0)={vdd} v(xdut.xcore.xphases_r1)=0 v(xdut.xcore.xphases_r2)=0 v(xdut.xcore.xphases_r3)=0 v(xdut.xcore.xphases_r4)={vdd}
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)
 .tran 10p 70n

@@ -3,7 +3,7 @@
 * Kit logic cells (vccd domain) buffer the code, power-down and div4 at
 * the boundary to the calibration logic.
 .subckt seldro iref code0 code1 code2 code3 code4 pd_in ph0 ph1 ph2 ph3 ph4 div4_out
-+ vdda vssa vccd vssd
++ vdcc vdda vssa vccd vssd
 
 * logic boundary
 xbc0 code0 vssd vssd vccd vccd b0 sky130_fd_sc_hd__buf_2
@@ -19,8 +19,8 @@ xbdv div4 vssd vssd vccd vccd div4_out sky130_fd_sc_hd__buf_2
 xdac iref b0 b1 b2 b3 b4 pd idac vdda vssa current_dac
 xmir idac vbn vbp pd vdda vssa starve_mirror
 
-* ring, phase buffers and divider, drawn as one cell
-xcore vbn vbp pd pd_b ph0 ph1 ph2 ph3 ph4 div4 vdda vssa seldro_core
+* ring, phase buffers, divider and duty loop, drawn as one cell
+xcore vbn vbp pd pd_b iref ph0 ph1 ph2 ph3 ph4 div4 vdcc vdda vssa seldro_core
 
 * wire estimates
 cwb0 b0 vssa 2f

@@ -6,9 +6,9 @@
 .subckt tspc_div4_toggle clk q pd vdda vssa
 
 * input latch, x = not q while clk is low
-xp1 a q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three series PMOS charge x in 250 ps at slow
-xp2 f clk a vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ clocked, smaller than xp1 for clock load
-xprst x pd f vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xp1, cuts the charge path in reset
+xp1 a q vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ three series PMOS charge x within half a 1.38 GHz period at slow_cold
+xp2 f clk a vdda sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ clocked, smaller than xp1 for clock load
+xprst x pd f vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as xp1, cuts the charge path in reset
 xn1 x q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, one NMOS discharges x
 xnrstx x pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds x low in reset
 
@@ -18,7 +18,7 @@ xn2 y x c vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 xn3 c clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xn2
 
 * output stage, q = not y while clk is high
-xp4 q y vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ drives q and the next stage input
+xp4 q y vdda vdda sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ pulls q to the rail within half a period at slow_cold
 xn4 q clk e vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, two in series match xp4
 xn5 e y vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xn4
 xnrstq q pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds q low in reset
@@ -44,8 +44,8 @@ xfirst clkb half pd vdda vssa tspc_div4_toggle
 * buffer the half-rate clock, low in reset so the second stage precharges
 xpb1 halfb half vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on half
 xnb1 halfb half vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xpb2 clk2 halfb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives four clocked gates
-xnb2 clk2 halfb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xpb2 clk2 halfb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives four clocked gates of the wider second toggle
+xnb2 clk2 halfb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half of xpb2
 
 * second toggle, on the half-rate clock
 xsecond clk2 quarter pd vdda vssa tspc_div4_toggle

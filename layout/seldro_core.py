@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+TOP = "seldro_core"
 SCHEMATIC = ROOT / "circuits" / "seldro_core.sp"
 GDS = ROOT / "build" / "gds" / "seldro_core.gds"
 EXTRACTED = ROOT / "build" / "extracted" / "seldro_core.spice"
@@ -17,7 +18,8 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
-    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+    "polyres": (66, 13), "rpm": (86, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
 }
 
 # drawing rules and sizes, in um
@@ -45,8 +47,11 @@ TRACK_END = 0.30     # met3 node track beyond its outermost via
 GATE_CLEARANCE = 0.6  # switch gate contact to the nearest node track
 # Bundle rows of r0 to r4, top down. The local rows under the bundle load the rows
 # unevenly, and this order was chosen in extraction to keep the five nodes alike.
-TRACK_ROWS = (0, 2, 4, 1, 3)
+TRACK_ROWS = (3, 2, 1, 4, 0)
+DIFF_SPACE = 0.27    # diffusion to diffusion in one implant
 SPREAD_LIMIT = 1.0   # percent, between the five extracted ring node capacitances
+PHASES = "xphases."  # instance of the ring, buffers and divider inside the core
+LOOP = "xloop."      # instance of the duty loop inside the core
 
 
 # Read the schematic
@@ -71,13 +76,17 @@ def parse_spice(path, params=None, subckts=None):
             for name, value in re.findall(r"(\w+)\s*=\s*([^\s]+)", line[6:]):
                 params[name] = float(evaluate(value, params))
         elif keyword == ".subckt":
-            current = subckts[words[1]] = {"ports": words[2:], "items": []}
+            current = subckts[words[1]] = {"name": words[1], "ports": words[2:], "items": []}
         elif keyword == ".ends":
             current = None
         elif keyword.startswith("x") and current is not None:
             values = dict(re.findall(r"(\w+)=(\{[^}]*\}|[^\s]+)", line))
             nets = [word for word in words[1:] if "=" not in word]
             current["items"].append((words[0], nets[:-1], nets[-1], values))
+        elif keyword.startswith("c") and current is not None:
+            # Wire estimates have no drawn shape. LVS refuses them, so they must
+            # leave the schematic once their block is drawn.
+            print(f"layout: wire estimate {words[0]} in {current['name']} not drawn")
         elif keyword == ".include":
             parse_spice(path.parent / words[1].strip("'\""), params, subckts)
         elif keyword not in (".end", ".option", ".options"):
@@ -99,10 +108,20 @@ def flatten(subckts, params, name, prefix="", nets=None):
         local = [mapping.get(pin, f"{prefix}{pin}") for pin in pins]
         if model in subckts:
             devices += flatten(subckts, params, model, path + ".", local)
+        elif model.startswith("sky130_fd_pr__res_high_po_"):
+            width = float(model.rsplit("_", 1)[1].replace("p", "."))
+            devices.append({"name": path, "r0": local[0], "r1": local[1], "b": local[2],
+                            "model": model.split("__")[1], "w": width,
+                            "l": round(evaluate(values["l"], params), 4)})
+        elif model.startswith("sky130_fd_pr__cap_mim"):
+            w, l = (round(evaluate(values[key], params), 4) for key in ("w", "l"))
+            devices.append({"name": path, "c0": local[0], "c1": local[1],
+                            "model": model.split("__")[1], "w": w, "l": l})
         elif model.startswith("sky130_fd_pr__"):
             w, l = (round(evaluate(values[key], params), 4) for key in ("w", "l"))
+            nf = int(evaluate(values.get("nf", "1"), params))
             devices.append({"name": path, "d": local[0], "g": local[1], "s": local[2], "b": local[3],
-                            "model": model.split("__")[1], "w": w, "l": l})
+                            "model": model.split("__")[1], "w": w, "l": l, "nf": nf})
         else:
             raise SystemExit(f"unknown model {model} in {path}")
     return devices
@@ -119,10 +138,10 @@ def grid(value):
 
 
 class Canvas:
-    def __init__(self):
+    def __init__(self, name=None):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("seldro_core")
+        self.cell = self.layout.create_cell(name or TOP)
         self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
@@ -155,14 +174,61 @@ class Canvas:
         self.centred("met2", x, y, 0.28, 0.37)
         return self.centred("met3", x, y, M3W, M3W)
 
+    def via3(self, x, y):
+        self.centred("via3", x, y, 0.2, 0.2)
+        self.centred("met3", x, y, 0.38, 0.65)
+        return self.centred("met4", x, y, 0.33, 0.33)
+
     def stack(self, x, y):
         self.mcon(x, y)
         return self.via1(x, y)
 
+    def resistor(self, x, y0, length, width):
+        """Kit high-resistance poly piece, body upward from y0, heads on met1.
+
+        Drawn as the kit's generator draws it: a 0.19 um slot contact 2 um
+        long in each head, poly 2.08 um past the body, and the resistor
+        marker, p+ implant and npc over the whole piece. Magic extracts the
+        body under the poly resistor marker as its length. The implant is
+        wide enough to merge with a neighbour at a 0.83 um pitch.
+        """
+        if width > 0.7:
+            raise SystemExit(f"poly resistor {width} um wide: only one slot contact is drawn")
+        x, y0 = grid(x), grid(y0)
+        y1 = y0 + length
+        half = width / 2
+        self.box("poly", x - half, y0 - 2.08, x + half, y1 + 2.08)
+        self.box("polyres", x - half, y0, x + half, y1)
+        self.box("psdm", x - half - 0.255, y0 - 2.19, x + half + 0.255, y1 + 2.19)
+        self.box("npc", x - half - 0.095, y0 - 2.175, x + half + 0.095, y1 + 2.175)
+        self.box("rpm", x - half - 0.46, y0 - 2.28, x + half + 0.46, y1 + 2.28)
+        heads = []
+        for start, sign in ((y0, -1), (y1, 1)):
+            self.box("licon", x - 0.095, start, x + 0.095, start + sign * 2.0)
+            self.box("li", x - half, start - sign * 0.08, x + half, start + sign * 2.08)
+            for index in range(6):
+                self.centred("mcon", x, start + sign * (0.1 + index * 0.36), CUT, CUT)
+            self.box("met1", x - 0.145, start - sign * 0.055, x + 0.145, start + sign * 2.05)
+            heads.append(start + sign * 1.0)
+        return heads
+
+    def mim(self, x0, y0, width, length):
+        """Kit MIM capacitor: capm on the met3 bottom plate, met4 top plate on a via3 array."""
+        x0, y0 = grid(x0), grid(y0)
+        self.box("capm", x0, y0, x0 + width, y0 + length)
+        bottom = self.box("met3", x0 - 0.2, y0 - 0.2, x0 + width + 0.2, y0 + length + 0.2)
+        top = self.box("met4", x0 + 0.195, y0 + 0.195, x0 + width - 0.195, y0 + length - 0.195)
+        columns = int((width - 0.8 - 0.2) // 0.4) + 1
+        rows = int((length - 0.8 - 0.2) // 0.4) + 1
+        for column in range(columns):
+            for row in range(rows):
+                self.centred("via3", x0 + 0.5 + column * 0.4, y0 + 0.5 + row * 0.4, 0.2, 0.2)
+        return top, bottom
+
     def li_contacts(self, x1, x2, y):
         """Licons along a horizontal li strip, 0.08 clear of its ends."""
         count = int((x2 - x1 - 0.16 - CUT + 1e-6) // 0.34) + 1
-        start = (x1 + x2) / 2 - (count - 1) * 0.34 / 2
+        start = grid((x1 + x2) / 2 - (count - 1) * 0.34 / 2)
         for index in range(count):
             self.centred("licon", start + index * 0.34, y, CUT, CUT)
 
@@ -173,6 +239,11 @@ class Canvas:
     def vline(self, layer, x, y1, y2, width):
         x = grid(x)
         return self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def island_width(count, length, dummies=False):
+    total = count + 2 * dummies
+    return (total + 1) * SD + total * length
 
 
 def fingers(width, limit, even):
@@ -332,7 +403,12 @@ def implant(canvas, kind, x1, y1, x2, y2):
 
 def build():
     params, subckts = parse_spice(SCHEMATIC)
-    devices = {device["name"]: device for device in flatten(subckts, params, "seldro_core")}
+    devices = {}
+    for device in flatten(subckts, params, TOP):
+        for key in ("name", "d", "g", "s", "b"):
+            if key in device and device[key].startswith(PHASES):
+                device[key] = device[key][len(PHASES):]
+        devices[device["name"]] = device
     print(f"layout: {len(devices)} devices read from {SCHEMATIC.relative_to(ROOT)}")
 
     drawn = set()
@@ -350,10 +426,6 @@ def build():
             raise SystemExit(f"{', '.join(names)} differ: {sizes}")
         return found[0][0]
 
-    def island_width(count, length, dummies=False):
-        total = count + 2 * dummies
-        return (total + 1) * SD + total * length
-
     # sizes from the schematic
     stage = [{role: spec(f"xring.x{role}{k}") for role in ("h", "p", "n", "f", "c")} for k in range(5)]
     header, pswitch, nswitch, footer = (same([f"xring.x{role}{k}" for k in range(5)]) for role in "hpnf")
@@ -363,11 +435,15 @@ def build():
     nswitch_n, nswitch_w = fingers(nswitch["w"], FINGER_MAX, True)
     clamp_p = same([f"xring.xc{k}" for k in range(5) if stage[k]["c"][1] == "p"])
     clamp_n = same([f"xring.xc{k}" for k in range(5) if stage[k]["c"][1] == "n"])
-    buffer = {role: same([f"xbuf{k}.x{role}" for k in range(5)]) for role in ("p1", "n1", "p2", "n2")}
+    buffer = {role: same([f"xbuf{k}.x{role}" for k in range(5)]) for role in ("pc", "p1", "n1", "p2", "n2")}
     clock_inputs = ["xdiv.xin"] + [f"xload{k}" for k in range(1, 5)]
     ci_p = same([f"{name}.xpi" for name in clock_inputs])
     ci_n = same([f"{name}.xni" for name in clock_inputs])
-    buffer_fingers = {role: fingers(buffer[role]["w"], BUFFER_FINGER_MAX, False) for role in buffer}
+    buffer_fingers = {role: fingers(buffer[role]["w"], BUFFER_FINGER_MAX, role == "pc") for role in buffer}
+    for k in range(5):
+        pc, p1 = devices[f"xbuf{k}.xpc"], devices[f"xbuf{k}.xp1"]
+        if (pc["s"], pc["d"], pc["b"], p1["b"]) != ("vdda", p1["s"], "vdda", "vdda"):
+            raise SystemExit(f"buffer {k}: the correcting header is drawn only as a header on vdda above xp1")
     second_w = max(island_width(buffer_fingers[r][0], buffer[r]["l"]) for r in ("p2", "n2"))
 
     step = STUB_STEP
@@ -375,7 +451,10 @@ def build():
     shields = (-3 * step, -step, step, 3 * step)
     pitch = max(island_width(header_n, header["l"], True) + 0.8, island_width(footer_n, footer["l"], True) + 0.8,
                 island_width(pswitch_n, pswitch["l"]) + 1.6, island_width(nswitch_n, nswitch["l"]) + 1.6,
-                8 * step, second_w + 2.2)
+                8 * step, second_w + 2.2,
+                0.8 + SD / 2 + 0.45 + 2 * DIFF_SPACE
+                + island_width(buffer_fingers["p1"][0], buffer["p1"]["l"])
+                + island_width(buffer_fingers["pc"][0], buffer["pc"]["l"]))
     pitch = math.ceil(pitch * 50) / 50
     print(f"layout: stage pitch {pitch:.2f} um; fingers: header {header_n} x {header_w}, "
           f"PMOS switch {pswitch_n} x {pswitch_w}, NMOS switch {nswitch_n} x {nswitch_w}, "
@@ -383,10 +462,13 @@ def build():
 
     canvas = Canvas()
     x_vdda, x_vssa, x_pd, x_labels = 0.0, 0.8, 1.6, 2.6
-    first_column = 4.2 + pitch
+    # the header and the first PMOS reach further left of a site's centre than half a pitch
+    site_left = 0.45 + DIFF_SPACE + island_width(buffer_fingers["p1"][0], buffer["p1"]["l"]) \
+        + island_width(buffer_fingers["pc"][0], buffer["pc"]["l"])
+    first_column = 4.2 + max(pitch, site_left + pitch / 2)
     centres = [first_column + pitch / 2 + k * pitch for k in range(5)]
     dummy_centres = [centres[0] - pitch, centres[-1] + pitch]
-    x_left, x_right = first_column - pitch - 0.3, centres[-1] + 1.5 * pitch + 0.3
+    x_left, x_right = 3.9, centres[-1] + 1.5 * pitch + 0.3
 
     # ring P section, down from the vdda rail
     y_vdda = 0.0
@@ -426,12 +508,12 @@ def build():
     # local rows: first buffer inverter and power-down clamps, under the track bundle
     # and low enough that the bundle centred on them clears the PMOS switch gates
     row_pitch = M3W + BUNDLE_SPACE
-    p_height = max(buffer_fingers["p1"][1], clamp_p["w"])
+    p_height = max(buffer_fingers["p1"][1], buffer_fingers["pc"][1], clamp_p["w"])
     n_height = max(buffer_fingers["n1"][1], clamp_n["w"], p_height)
     local_height = 2 * (0.205 + 0.3) + p_height + n_height + 2 * BAR_GAP + BAR / 2 + 6.5 * CUT + 0.08
     y_local_vdda = min(pswitch_gate - 0.6, pswitch_gate - GATE_CLEARANCE - 4 * row_pitch + local_height / 2)
     local_p_top = y_local_vdda - 0.205 - 0.3
-    firsts, clamps = {}, {}
+    firsts, clamps, headers_pc = {}, {}, {}
     sites = list(enumerate(centres)) + [("left", dummy_centres[0]), ("right", dummy_centres[1])]
     for k, xc in sites:
         device, kind, lvt = spec("xbuf0.xp1")
@@ -439,10 +521,16 @@ def build():
         width = island_width(count, device["l"])
         firsts[k, "p"] = Device(canvas, xc - 0.45 - width, local_p_top - finger, finger, device["l"], count,
                                 kind, lvt, "bottom")
+        pc = buffer["pc"]
+        pc_count, pc_finger = buffer_fingers["pc"]
+        headers_pc[k] = Device(canvas, xc - 0.45 - width - DIFF_SPACE - island_width(pc_count, pc["l"]),
+                               local_p_top - pc_finger, pc_finger, pc["l"], pc_count, "p",
+                               pc["model"].endswith("_lvt"), "bottom")
         clamps[k, "p"] = Device(canvas, xc + 0.8 - SD - clamp_p["l"] - SD / 2, local_p_top - clamp_p["w"],
                                 clamp_p["w"], clamp_p["l"], 1, "p", clamp_p["model"].endswith("_lvt"), "bottom")
-    p_local_bottom = min(d.y0 for d in list(firsts.values()) + list(clamps.values()))
-    y_pd_b = min(d.gate_y for d in list(firsts.values()) + list(clamps.values())) - 2 * CUT
+    local_p_devices = list(firsts.values()) + list(clamps.values()) + list(headers_pc.values())
+    p_local_bottom = min(d.y0 for d in local_p_devices)
+    y_pd_b = min(d.gate_y for d in local_p_devices) - 2 * CUT
     y_pd = y_pd_b - 2 * CUT
     # the N row is the P row mirrored, each device at the same distance from its tap
     local_n_top = y_pd - 2 * CUT - (CUT / 2 + 0.08 + BAR_GAP)
@@ -467,15 +555,37 @@ def build():
     implant(canvas, "n", x_left - 0.4, local_n_top + 0.3, x_right + 0.4, y_local_vssa + 0.33)
     mid_y = {}
     node_pads = {k: [] for k in range(5)}
+    y_vdcc, vdcc_x = y_pd_b - 0.1, []
     for k, xc in sites:
         for side, supply, line, gate_net in (("p", y_local_vdda, y_pd_b, "pd_b"), ("n", y_local_vssa, y_pd, "pd")):
             first, clamp = firsts[k, side], clamps[k, side]
-            first.to_tap("a", supply)
+            if side == "p":
+                headers_pc[k].to_tap("a", supply)
+            if side == "n" or k not in range(5):
+                first.to_tap("a", supply)
             clamp.to_tap("a", supply)
             if k not in range(5):
                 first.tie(supply)
                 clamp.tie(supply)
+                if side == "p":
+                    headers_pc[k].tie(supply)
                 continue
+
+            # join the header's drain to the first PMOS's sources above the mid strap
+            # and drop the header's gate onto the vdcc line
+            if side == "p":
+                header_pc = headers_pc[k]
+                y_pcs = first.contact_y[1] - CUT / 2
+                if y_pcs - (first.y0 + first.y1) / 2 < 0.445:
+                    raise SystemExit("first PMOS is too short for the header strap above its mid strap")
+                xs = header_pc.columns_of("b") + first.columns_of("a")
+                for cx in xs:
+                    canvas.mcon(cx, y_pcs)
+                canvas.hline("met1", min(xs) - 0.145, max(xs) + 0.145, y_pcs, STRAP)
+                gx = (header_pc.bar[0] + header_pc.bar[1]) / 2
+                canvas.mcon(gx, header_pc.gate_y)
+                canvas.vline("met1", gx, y_vdcc, header_pc.gate_y, 0.29)
+                vdcc_x.append(gx)
             mid_y[k, side] = first.inner("b", [xc + x_mid_stub])
             canvas.via1(xc + x_mid_stub, mid_y[k, side])
             first.gate_reach(xc)
@@ -493,6 +603,10 @@ def build():
                 canvas.mcon(gx, clamp.gate_y)
                 canvas.box("met1", gx - 0.145, clamp.gate_y, clamp.columns[1] + 0.145, drain_y)
                 canvas.vline("met1", clamp.columns[0], drain_y, supply, STRAP)
+
+    # vdcc line over pd_b, out past the right dummy site
+    x_vdcc = x_right + 1.0
+    canvas.hline("met1", min(vdcc_x) - 0.145, x_vdcc + 0.145, y_vdcc, 0.23)
 
     # track bundle over the local rows, centred on their mirror line
     if abs(y_local_vdda - y_local_vssa - local_height) > 0.01:
@@ -602,7 +716,7 @@ def build():
     implant(canvas, "n", x_left - 0.4, n2_bottom - 0.3, x_right + 0.4, y_vssa2 - 0.33)
     implant(canvas, "n", x_left - 0.4, y_vssa2 + 0.33, x_right + 0.4, ci_n_bottom + ci_n["w"] + 0.3)
     implant(canvas, "p", x_left - 0.4, ci_p_bottom - 0.3, x_right + 0.4, y_vdda3 - 0.33)
-    loads = {}
+    loads, phase_stacks = {}, {}
     for k, xc in sites:
         x_in = xc + x_mid_stub
         parts = {}
@@ -657,6 +771,7 @@ def build():
         canvas.via1(x_out, out_n)
         canvas.vline("met2", x_out, out_n, ci_in_y, M2W)
         loads[k] = (cp.columns[1], load_p)
+        phase_stacks[k] = (x_out, (out_n + ci_in_y) / 2)
 
     # divider above the clock inputs: PMOS row on the vdda3 rail, NMOS row facing it
     # across a met3 channel, each toggle's four clocked gates on one vertical
@@ -869,12 +984,24 @@ def build():
     canvas.label("met3", "div4", extent["div4"][1], channel_y["div4"])
     print(f"layout: divider {div_right - x_left:.1f} um wide, {track_count} tracks, {y_tap - y_vdda3:.1f} um tall")
 
+    # duty loop: legs above the divider, devices right of the ring
+    loop = {name: device for name, device in devices.items() if name.startswith(LOOP)}
+    if loop:
+        for name in loop:
+            drawn.add(name)
+        frame = {"x_right": x_right, "x_vdcc": x_vdcc, "y_vdcc": y_vdcc, "y_vdda": y_vdda, "y_vssa2": y_vssa2,
+                 "x_pd": x_pd, "y_pd_top": channel_y["pd"], "y_floor": plate_y + PLATE_HEIGHT + 0.1,
+                 "y_bottom": y_vssa,
+                 "phase_stacks": phase_stacks, "x_extra_leg": dummy_centres[1] + x_mid_stub + 0.8 + second_w}
+        draw_loop(canvas, loop, frame)
+
     # port labels on metal
     for name, x, y in (("vbp", x_bias_label, y_vbp), ("pd_b", x_labels, y_pd_b), ("vbn", x_bias_label, y_vbn)):
         canvas.mcon(x, y)
         canvas.label("met1", name, x, y)
     canvas.label("met2", "pd", x_pd, (y_pd + channel_y["pd"]) / 2)
     canvas.label("met1", "vdda", x_left + 0.5, y_vdda)
+    canvas.label("met1", "vdcc", x_vdcc, y_vdcc)
     canvas.label("met1", "vssa", x_left + 0.5, y_vssa)
 
     # threshold implant and npc merged where shapes sit close
@@ -894,6 +1021,329 @@ def build():
           f"{bbox.width() * bbox.height():.0f} um2")
 
 
+# Duty loop
+
+LOOP_WIDTH = 20.0    # device rows right of the spines
+SPINE_PITCH = 0.5
+PIECE_PITCH = 0.83   # resistor pieces of one leg
+DEVICE_GAP = 0.45    # gate column to the next device's diffusion
+LOOP_FINGER = 4.0
+# Placement order of the loop devices by instance, so matched ones sit side by side.
+# Rows are filled in this order, then with any device not named here.
+LOOP_ORDER = ("xamp.xleft", "xamp.xright", "xamp.xinp", "xamp.xinn", "xamp.xbias", "xamp.xtail",
+              "xamp.xcopy", "xholdsrc", "xholddiode", "xholdsink", "xreplica", "xref.xtop", "xref.xbottom")
+# Pairs drawn in halves as A B / B A over two rows, so gradients cancel between them
+MATCHED = (("xamp.xinp", "xamp.xinn"), ("xamp.xleft", "xamp.xright"), ("xamp.xbias", "xamp.xtail"))
+
+
+def resistor_chains(resistors, ends):
+    """Each leg as its pieces in order, from its own start net to the summed node."""
+    chains = {}
+    for start in ends:
+        chain, net = [], start
+        while True:
+            pieces = [r for r in resistors.values() if net in (r["r0"], r["r1"]) and r not in chain]
+            if len(pieces) != 1:
+                break
+            piece = pieces[0]
+            chain.append(piece)
+            net = piece["r1"] if piece["r0"] == net else piece["r0"]
+        chains[start] = (chain, net)
+    return chains
+
+
+def loop_fingers(device):
+    """The schematic's nf, or fingers no wider than the length (4 um at least)."""
+    limit = max(LOOP_FINGER, device["l"])
+    count = device["nf"] if device["nf"] > 1 else max(1, math.ceil(device["w"] / limit - 1e-9))
+    finger = round(device["w"] / count * 200) / 200
+    if abs(finger * count - device["w"]) > 0.002 * device["w"]:
+        raise SystemExit(f"{device['name']}: {device['w']} um can't be split into {count} fingers")
+    return count, finger
+
+
+def halves(device):
+    """Two equal parallel parts of a device, by fingers or else by finger width."""
+    count, finger = loop_fingers(device)
+    if count % 2 == 0:
+        return count // 2, finger
+    half = round(finger / 2 * 200) / 200
+    if abs(2 * half - finger) > 1e-6 or half < 0.42:
+        return None
+    return count, half
+
+
+def draw_loop(canvas, loop, frame):
+    mos = {name: d for name, d in loop.items() if "d" in d}
+    resistors = {name: d for name, d in loop.items() if "r0" in d}
+    capacitors = [d for d in loop.values() if "c0" in d]
+
+    # legs: one per phase at its buffer's output, and the extra one right of them
+    ends = {r["r0"] for r in resistors.values()} | {r["r1"] for r in resistors.values()}
+    nets = [r["r0"] for r in resistors.values()] + [r["r1"] for r in resistors.values()]
+    starts = sorted(net for net in ends if nets.count(net) == 1)
+    chains = resistor_chains(resistors, starts)
+    summed = {net for chain, net in chains.values()}
+    if len(summed) != 1 or sum(len(chain) for chain, net in chains.values()) != len(resistors):
+        raise SystemExit(f"loop resistors are not legs onto one node: {sorted(summed)}")
+    summed = summed.pop()
+    shapes = {(len(chain), tuple((r["model"], r["l"]) for r in chain)) for chain, net in chains.values()}
+    if len(shapes) != 1:
+        raise SystemExit(f"loop legs differ: {shapes}")
+    count, pieces = shapes.pop()
+    model, length = pieces[0]
+    width = resistors[next(iter(resistors))]["w"]
+    phases = [f"ph{k}" for k in range(5)]
+    extra = [net for net in starts if net not in phases]
+    if sorted(net for net in starts if net in phases) != phases or len(extra) > 1:
+        raise SystemExit(f"loop legs start at {starts}")
+
+    y_sum = frame["y_floor"] + 0.7
+    y_body = y_sum + 2.6
+    leg_x = {f"ph{k}": frame["phase_stacks"][k][0] for k in range(5)}
+    if extra:
+        leg_x[extra[0]] = frame["x_extra_leg"]
+    heads = {}
+    if count % 2:
+        raise SystemExit("a leg of an odd number of pieces ends at its top")
+    for start, x0 in leg_x.items():
+        xs = [x0 + index * PIECE_PITCH for index in range(count)]
+        for x in xs:
+            bottom, top = canvas.resistor(x, y_body, length, width)
+        for index in range(count - 1):
+            y = top if index % 2 == 0 else bottom
+            canvas.box("met1", xs[index] - 0.145, y - 1.0, xs[index + 1] + 0.145, y + 1.0)
+        canvas.vline("met1", xs[-1], y_sum, bottom, 0.29)
+        heads[start] = (xs[0], bottom)
+    print(f"layout: {len(leg_x)} legs of {count} pieces of {length} um {model}")
+
+    # phase wires: the same stack at each buffer output, a met4 line up, the same stack at its leg
+    for k in range(5):
+        x, y = frame["phase_stacks"][k]
+        canvas.via2(x, y)
+        canvas.via3(x, y)
+        head_x, head_y = heads[f"ph{k}"]
+        canvas.vline("met4", x, y - 0.165, head_y + 0.165, 0.3)
+        canvas.via1(head_x, head_y)
+        canvas.via2(head_x, head_y)
+        canvas.via3(head_x, head_y)
+
+    # rows of loop devices, each with its tap below and its channel above: NMOS,
+    # PMOS on vdda, and PMOS in wells of their own (the reference's, one each)
+    hinted = [LOOP + name for name in LOOP_ORDER if LOOP + name in mos]
+    names = hinted + sorted(set(mos) - set(hinted))
+    classes = {}
+    for name in names:
+        d = mos[name]
+        kind = "p" if d["model"].startswith("pfet") else "n"
+        if kind == "n" and d["b"] != "vssa":
+            raise SystemExit(f"{name} has body {d['b']}")
+        own = kind == "p" and (d["b"] != "vdda" or ".xref." in name)
+        classes.setdefault((kind, own), []).append(name)
+    partner = {}
+    for first, second in MATCHED:
+        a, b = LOOP + first, LOOP + second
+        if a in mos and b in mos and halves(mos[a]) and halves(mos[a]) == halves(mos[b]) \
+                and mos[a]["l"] == mos[b]["l"]:
+            partner[a], partner[b] = b, None
+    rows = []
+    for (kind, own), members in sorted(classes.items(), key=lambda item: (item[0][0] == "p", item[0][1])):
+        current = []
+
+        def add(part):
+            nonlocal current
+            name, count_f, finger = part
+            need = sum(island_width(c, mos[n]["l"]) + 0.3 + DEVICE_GAP + 2.4 * own for n, c, f in current)
+            if current and need + island_width(count_f, mos[name]["l"]) > LOOP_WIDTH:
+                rows.append((kind, current))
+                current = []
+            current.append(part)
+
+        for name in members:
+            if name in partner and partner[name] is None:
+                continue
+            if name in partner:
+                other = partner[name]
+                half = halves(mos[name])
+                if current:
+                    rows.append((kind, current))
+                    current = []
+                # all four halves in one row if they fit, else A B over B A, else one a row
+                width = island_width(half[0], mos[name]["l"]) + 0.3 + DEVICE_GAP + 2.4 * own
+                per_row = 4 if 4 * width - DEVICE_GAP <= LOOP_WIDTH else 2 if 2 * width - DEVICE_GAP <= LOOP_WIDTH else 1
+                group = [(part, *half) for part in (name, other, other, name)]
+                for start in range(0, 4, per_row):
+                    rows.append((kind, group[start:start + per_row]))
+            else:
+                add((name, *loop_fingers(mos[name])))
+        if current:
+            rows.append((kind, current))
+
+    # spines: nets that leave a row, on met2 left of the rows
+    row_nets = []
+    for kind, parts in rows:
+        used = set()
+        for name, count_f, finger in parts:
+            d = mos[name]
+            used |= {d["d"], d["g"], d["s"], d["b"]}
+        row_nets.append(used)
+    fixed = ["vdcc", "vdda", "vssa", "pd", summed] + extra
+    shared = sorted(net for net in set().union(*row_nets) if sum(net in used for used in row_nets) > 1)
+    spine_nets = fixed + [net for net in shared if net not in fixed]
+    spine_x = {net: frame["x_vdcc"] + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+    spine_y = {net: [] for net in spine_nets}
+    x0_rows = max(spine_x.values()) + 1.0
+    spine_y["vdcc"].append(frame["y_vdcc"])
+
+    y_row = frame["y_bottom"] + 1.0
+    labels = {}
+    # The pd and extra leg feeds cross the spines on met3, so no channel may sit beside them.
+    band = (y_sum - 0.8, y_body - 1.0 + 0.8)
+    for row_index, (kind, parts) in enumerate(rows):
+        height = 1.0 + max(finger for name, count_f, finger in parts) + 1.05
+        nets_in_row = {mos[name][key] for name, count_f, finger in parts for key in "dgs"}
+        if y_row + height - 0.2 < band[1] and y_row + height + len(nets_in_row) * (M3W + M3S) > band[0]:
+            y_row = max(y_row, band[1] - height + 0.2)
+
+        # keep the tap rail clear of the supply feeds, which also cross the spines on met1
+        for feed in (frame["y_vdda"], frame["y_vssa2"]):
+            if abs(y_row + 0.205 - feed) < 0.9:
+                y_row = feed + 0.9 - 0.205
+        tap_y = y_row + 0.205
+        bottom = tap_y + 0.205 + 0.3
+        cursor = x0_rows + 0.6
+        verticals = []
+        wells = []
+        devices_drawn = []
+        for name, count_f, finger in parts:
+            d = mos[name]
+            body = d["b"]
+            own_well = kind == "p" and (body != "vdda" or ".xref." in name)
+            if kind == "n" and body != "vssa":
+                raise SystemExit(f"{name} has body {body}")
+            if own_well or not wells or wells[-1][0] != body or wells[-1][3]:
+                if wells:
+                    cursor += 2.4 if kind == "p" else 0.0
+                wells.append([body, cursor - 0.3, None, own_well])
+            device = Device(canvas, cursor, bottom, finger, d["l"], count_f, kind, d["model"].endswith("_lvt"), "top")
+            devices_drawn.append(device)
+            x_gate = device.x0 + device.width + 0.3
+            device.gate_reach(x_gate)
+            canvas.stack(x_gate, device.gate_y)
+            verticals.append((x_gate, d["g"], device.gate_y))
+            middle = (device.y0 + device.y1) / 2
+            for cx, role in zip(device.columns, device.roles):
+                net = d["s"] if role == "a" else d["d"]
+                tie = net == body or (kind == "n" and net == "vssa")
+                if tie:
+                    canvas.box("li", cx - CUT / 2, tap_y, cx + CUT / 2, device.outer_cut())
+                if not tie or own_well or len(wells) > 1:
+                    canvas.stack(cx, middle)
+                    verticals.append((cx, net, middle))
+            wells[-1][2] = x_gate + 0.3
+            cursor = x_gate + DEVICE_GAP
+        top = max(device.y1 for device in devices_drawn)
+        gate_top = max(device.gate_y for device in devices_drawn)
+
+        # taps, wells and implants
+        for index, (net, x1, x2, own) in enumerate(wells):
+            tap_rail(canvas, "n" if kind == "p" else "p", x1, x2, tap_y)
+            if index == 0 and net in ("vdda", "vssa"):
+                canvas.hline("met1", spine_x[net] - 0.2, x1, tap_y, 0.48)
+                canvas.via1(spine_x[net], tap_y)
+                spine_y[net].append(tap_y)
+            if kind == "p":
+                canvas.box("nwell", x1 - 0.4, tap_y - 0.6, x2 + 0.4, top + 0.4)
+                implant(canvas, "p", x1 - 0.4, tap_y + 0.33, x2 + 0.4, top + 0.3)
+            else:
+                implant(canvas, "n", x1 - 0.4, tap_y + 0.33, x2 + 0.4, top + 0.3)
+
+        # channel tracks, packed by extent; spined nets run left to their spine
+        extent = {}
+        for x, net, y in verticals:
+            low, high = extent.get(net, (x, x))
+            extent[net] = (min(low, x), max(high, x))
+        for net in extent:
+            if net in spine_x:
+                extent[net] = (spine_x[net], extent[net][1])
+        track_of, ends_at = {}, []
+        for low, net in sorted((extent[net][0], net) for net in extent):
+            for index, end in enumerate(ends_at):
+                if low - 0.4 >= end + M3S:
+                    break
+            else:
+                index = len(ends_at)
+                ends_at.append(-1e9)
+            track_of[net] = index
+            ends_at[index] = extent[net][1] + 0.4
+        first_track = gate_top + 0.7
+        track_y = {net: first_track + index * (M3W + M3S) for net, index in track_of.items()}
+        for x, net, y in verticals:
+            canvas.vline("met2", x, y - 0.16, track_y[net] + 0.185, M2W)
+            canvas.via2(x, track_y[net])
+            if abs(track_y[net] - y) < 0.7:
+                canvas.box("met2", x - 0.13, y, x + 0.13, track_y[net])
+        for net, y in track_y.items():
+            x1 = extent[net][0] - 0.4
+            if net in spine_x:
+                x1 = spine_x[net] - 0.165
+                canvas.via2(spine_x[net], y)
+                spine_y[net].append(y)
+            canvas.hline("met3", x1, extent[net][1] + 0.4, y, M3W)
+            labels.setdefault(net, (extent[net][1], y))
+        print(f"layout: loop row {row_index} ({kind}): {len(parts)} devices, {len(ends_at)} tracks")
+        y_row = first_track + len(ends_at) * (M3W + M3S) + 0.6
+
+    # loop capacitor above the rows, top plate on met4
+    for cap in capacitors:
+        if cap["c1"] not in spine_x or cap["c0"] not in spine_x:
+            raise SystemExit(f"{cap['name']} plates on {cap['c0']}, {cap['c1']}: no spine")
+        cx0, cy0 = x0_rows + 1.0, y_row + 0.6
+        canvas.mim(cx0, cy0, cap["w"], cap["l"])
+        y_bottom = cy0 - 0.2 + 0.165
+        canvas.hline("met3", spine_x[cap["c1"]] - 0.165, cx0, y_bottom, M3W)
+        canvas.via2(spine_x[cap["c1"]], y_bottom)
+        spine_y[cap["c1"]].append(y_bottom)
+        y_top = cy0 + cap["l"] - 0.6
+        canvas.hline("met4", spine_x[cap["c0"]] - 0.165, cx0 + 1.0, y_top, 0.33)
+        canvas.via3(spine_x[cap["c0"]], y_top)
+        canvas.via2(spine_x[cap["c0"]], y_top)
+        spine_y[cap["c0"]].append(y_top)
+        y_row = cy0 + cap["l"] + 1.0
+
+    # feeds into the spines: supplies from the ring rails, pd over the divider, the legs
+    for net, y in (("vdda", frame["y_vdda"]), ("vssa", frame["y_vssa2"])):
+        canvas.hline("met1", frame["x_right"], spine_x[net] + 0.2, y, 0.48)
+        canvas.via1(spine_x[net], y)
+        spine_y[net].append(y)
+    canvas.via1(spine_x["vdcc"], frame["y_vdcc"])
+    canvas.vline("met2", frame["x_pd"], frame["y_pd_top"], y_sum + 0.185, M2W)
+    canvas.via2(frame["x_pd"], y_sum)
+    canvas.hline("met3", frame["x_pd"] - 0.165, spine_x["pd"] + 0.165, y_sum, M3W)
+    canvas.via2(spine_x["pd"], y_sum)
+    spine_y["pd"].append(y_sum)
+    first_leg = min(leg_x.values()) + (count - 1) * PIECE_PITCH
+    canvas.hline("met1", first_leg - 0.145, spine_x[summed] + 0.2, y_sum, 0.29)
+    canvas.via1(spine_x[summed], y_sum)
+    spine_y[summed].append(y_sum)
+    for net in extra:
+        head_x, head_y = heads[net]
+        canvas.via1(head_x, head_y)
+        canvas.via2(head_x, head_y)
+        canvas.hline("met3", head_x - 0.165, spine_x[net] + 0.165, head_y, M3W)
+        canvas.via2(spine_x[net], head_y)
+        spine_y[net].append(head_y)
+    for net, ys in spine_y.items():
+        if len(ys) < 2:
+            raise SystemExit(f"loop net {net} has a spine but {len(ys)} connection")
+        canvas.vline("met2", spine_x[net], min(ys) - 0.185, max(ys) + 0.185, M2W)
+
+    # ports of the loop that the core does not already label
+    x, y = labels["iref"]
+    canvas.label("met3", "iref", x, y)
+    print(f"layout: duty loop rows {x0_rows:.1f} to {x0_rows + LOOP_WIDTH:.1f} um, up to {y_row:.1f} um")
+
+
 # Node capacitances of the extraction
 
 def node_capacitance(path=EXTRACTED):
@@ -908,6 +1358,7 @@ def node_capacitance(path=EXTRACTED):
         found = True
         value = spice_number(words[3])
         for node in set(words[1:3]):
+            node = node.removeprefix(PHASES.replace(".", "_"))
             if node in total:
                 total[node] += value
     if not found or not all(total.values()):

@@ -163,17 +163,21 @@ def core_deck(corner: bench.Corner) -> list[str]:
         # rails, since floating drains cost a gmin search at every point.
         "vbnhold vbnhold 0 0.5",
         "vbphold vbphold 0 {vdd-0.5}",
-        "xcore vbnhold vbphold vdda vdda ph0 ph1 ph2 ph3 ph4 div4 vdda 0 seldro_core",
-        "vhold xcore.r2 0 {vdd}",
+        "xcore vbnhold vbphold vdda vdda iref ph0 ph1 ph2 ph3 ph4 div4 vdcc vdda 0 seldro_core",
+        "vhold xcore.xphases_r2 0 {vdd}",
+
+        # DAC reference line for the duty loop, which holds vdcc in power-down
+        "iiref iref 0 10u",
+        "xdac iref 0 0 0 0 0 vdda 0 vdda 0 current_dac",
         "cph0 ph0 0 20f", "cph1 ph1 0 20f", "cph2 ph2 0 20f", "cph3 ph3 0 20f", "cph4 ph4 0 20f",
-        f"vforce xcore.r0 0 pwl(0 0 {charge_at}n 0 {charge_at + CHARGE_RAMP_NS}n {{vdd}} 4n {{vdd}})",
+        f"vforce xcore.xphases_r0 0 pwl(0 0 {charge_at}n 0 {charge_at + CHARGE_RAMP_NS}n {{vdd}} 4n {{vdd}})",
 
         ".control",
         "set num_threads=1",
 
         # first buffer inverter's trip, where its output crosses its input
         f"dc vforce 0 {corner.vdd} 0.002",
-        "let above = v(xcore.xbuf0_mid) - v(xcore.r0)",
+        "let above = v(xcore.xphases_xbuf0_mid) - v(xcore.xphases_r0)",
         "meas dc trip when above=0",
         "echo \"trip: $&trip\"",
 

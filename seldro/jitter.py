@@ -12,6 +12,7 @@ ESTIMATE = "estimate from .noise, since ngspice has no periodic noise analysis a
 # stage 0 of the ring, its output held where the buffers read it
 OUTPUT = "r0"
 CELL_PATH = "xdut.xcore."
+NODE_PATH = "xdut.xcore.xphases_"
 
 # other ring nodes in units of vdd: r4 drives the NMOS switch, r2 the PMOS switch
 HELD = {
@@ -25,7 +26,7 @@ SWEEP = "dec 10 1k 20g"
 
 
 def noise_deck(corner: bench.Corner, code: int, edge: str) -> list[str]:
-    held = [f"vhold_{node} xdut.xcore.{node} 0 {{{level}*vdd}}" for node, level in HELD[edge].items()]
+    held = [f"vhold_{node} {NODE_PATH}{node} 0 {{{level}*vdd}}" for node, level in HELD[edge].items()]
     return bench.deck_preamble(corner, f"SELDRO jitter, stage 0 {edge}") + [
         # KLU refuses .noise, so Sparse is asked for after the header's options
         ".option sparse",
@@ -36,7 +37,7 @@ def noise_deck(corner: bench.Corner, code: int, edge: str) -> list[str]:
         # output held at mid-supply through a 1 V/A current sense
         # The input source needs an AC value, or ngspice stops the noise
         # analysis at its operating point.
-        f"vsense xdut.xcore.{OUTPUT} hold 0",
+        f"vsense {NODE_PATH}{OUTPUT} hold 0",
         "vhold hold 0 dc {vdd/2} ac 1",
         "hsense isense 0 vsense 1",
         *held,

@@ -89,17 +89,18 @@ cwid idac 0 5f
 cwdv div4 0 3f
 
 .save v(ph0) v(ring_supply) v(code_value) i(vdac) i(vmir) i(vring) i(vbuf0) i(vbuf1) i(vbuf2) i(vbuf3) i(vbuf4) i(vdiv) i(vloop)
-.tran 10p 50n
+.tran 10p 420n 380n
 
 .control
 set num_threads=1
 run
 
-* eight whole periods of ph0 once the bias has settled
+* eight whole periods of ph0 once the bias and the duty loop have settled
+* (the loop within 400 ns of release, duty_loop and loop_closed benches)
 let supply = v(ring_supply)[0]
 let half = supply/2
-meas tran t_first when v(ph0)=$&half rise=1 td=35n
-meas tran t_last when v(ph0)=$&half rise=9 td=35n
+meas tran t_first when v(ph0)=$&half rise=1 td=400n
+meas tran t_last when v(ph0)=$&half rise=9 td=400n
 let freq_ghz = 8/(t_last-t_first)/1e9
 
 * mean current of each source over those periods

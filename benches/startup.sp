@@ -15,12 +15,13 @@ vpd pd_in 0 pwl(0 {vdd*hold} 2n {vdd*hold} 2.1n 0)
 
 * latch candidate
 * The clamps overwrite it within the first nanosecond when hold=1. With
-* hold=0 the duty loop is never held, so vdcc starts where a running loop
-* would leave it: 0.5 V, below the buffers' cut-off at every corner (lowest
-* 0.56 V at slow_cold, buffer_vdcc bench).
-.ic v(vdcc)=0.5 v(xdut.xcore.xphases_r0)={vdd} v(xdut.xcore.xphases_r1)=0 v(xdut.xcore.xphases_r2)=0 v(xdut.xcore.xphases_r3)=0 v(xdut.xcore.xphases_r4)={vdd}
+* hold=0 the duty loop is never held either: its operating point leaves
+* vdcc past the buffers' cut-off and it takes a few hundred ns to come back,
+* so that run is read on the ring nodes themselves.
+.ic v(xdut.xcore.xphases_r0)={vdd} v(xdut.xcore.xphases_r1)=0 v(xdut.xcore.xphases_r2)=0 v(xdut.xcore.xphases_r3)=0 v(xdut.xcore.xphases_r4)={vdd}
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)
++ v(xdut.xcore.xphases_r0) v(xdut.xcore.xphases_r1) v(xdut.xcore.xphases_r2) v(xdut.xcore.xphases_r3) v(xdut.xcore.xphases_r4)
 .tran 10p 70n
 
 .control
@@ -43,6 +44,6 @@ alterparam code=16
 alterparam hold=0
 reset
 run
-wrdata start_latch.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)
+wrdata start_latch.txt v(xdut.xcore.xphases_r0) v(xdut.xcore.xphases_r1) v(xdut.xcore.xphases_r2) v(xdut.xcore.xphases_r3) v(xdut.xcore.xphases_r4)
 .endc
 .end

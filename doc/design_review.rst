@@ -220,9 +220,10 @@ Findings on the first cut and on the drawn core
      - A design sized at 3 sigma on the schematic's seeds fails on the
        extracted netlist's new draws.
      - serious
-     - The row is judged on the extracted core. The second seed set has
-       not been run, because the row already misses (listed in
-       ``signoff/pending``).
+     - The row is judged on the extracted core. With the duty loop it was
+       run on a second seed set too (``--seed 2``, design run of commit
+       b8cc849): 21.5 ps worst, 10 of 40 over, against 23.6 ps and 12 of
+       40 on the sign-off seeds.
      - ``edges`` on the extracted core.
    * - C
      - Centring made on the schematic moves once the core is extracted.
@@ -354,3 +355,100 @@ Found while building the model, the flow and the datasheet
      - moderate
      - Five attempts recorded; the row stays open with 5.995%.
      - ``model`` row, ``signoff/pending``.
+
+Findings on the drawn core and the duty loop
+--------------------------------------------
+
+The third review read the drawn core and the plan with the duty loop.
+Findings M to O belong to the nearest-code calibration, the model and the
+drawn bias blocks, which are later work; they are not listed here yet.
+Figures are from the design run of ``signoff run signoff/seldro.toml`` on
+commit b8cc849 (extracted core) unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - I
+     - Edges on the drawn core: 25.4 ps worst at fast, 15 of 40 samples
+       over 15 ps; the phases' mean duty (the split) ran from -12.8 ps
+       (fast) to +7.2 ps (slow).
+     - serious
+     - A duty loop: five summing legs, a half-supply reference, an
+       amplifier on the DAC's reference line, a MIM capacitor, and a PMOS
+       header in each buffer's first inverter on ``vdcc``. The mean split
+       of the samples is now +1.56, +0.25, +1.32 and +3.19 ps at tt,
+       slow, fast and slow_cold. Not closed: 23.6 ps worst, 12 of 40 over,
+       because the correcting buffer's small devices raised each phase's
+       random duty error to 8.3 to 11.6 ps rms (design notes, 'Attempt 9
+       drawn and extracted').
+     - ``edges`` row (open in ``signoff/pending``); the bench prints
+       ``split_ps`` and each phase's duty and delay errors.
+   * - J
+     - A stability row on a one-code step shows nothing; power-down
+       release could wind ``vdcc`` to a rail.
+     - serious
+     - Summed node held at the reference by a sixth leg and the
+       amplifier's inputs shorted in power-down, ``vdcc`` held by a
+       corner-tracking replica 29 to 105 mV below the zero, and the
+       amplifier's output current limited to its 1 uA tail. The
+       ``duty_loop`` bench reads ``vdcc`` from release and through a
+       16-code step: settled in 317 to 445 ns, overshoot up to 28 mV at
+       slow_cold, no ringing.
+     - ``stability`` row at every corner, extracted; the fault with the
+       amplifier's inputs swapped.
+   * - K
+     - A reference from two small poly resistors: 9 mV of error, 5 ps of
+       common split per sample.
+     - serious
+     - Two 8/10 um lvt PMOS diodes, each with its body on its source.
+       ``duty_offset`` (64 instances): the reference 0.47 to 0.78 mV and
+       the amplifier 0.85 to 0.96 mV sigma, 1.07 to 1.20 mV rms together,
+       but with the amplifier's systematic -1.03 to -1.35 mV, 1.45 to
+       1.82 mV, over the 1.5 mV budget at tt, slow and slow_cold.
+     - ``duty_offset`` bench (design run); ``duty_offset`` in
+       ``signoff/pending``.
+   * - L
+     - Rise and fall of about 100 ps at slow, 20% apart, let the mean
+       voltage and the half-supply crossing disagree by about 2 ps.
+     - serious
+     - A 6.25/2.1 um second inverter with matched pull-up and pull-down
+       (within 300 ohm). Schematic with 11 fF a ring node: within 8.6 ps
+       at every corner. Extracted: within 7 ps at tt, slow and fast, but
+       12.5 to 15.4 ps at slow_cold.
+     - ``edges`` bench figures ``rise_ps``, ``fall_ps``,
+       ``rise_fall_ps``; ``buffer_rise_fall`` in ``signoff/pending``.
+   * - P
+     - No bench read ``div4`` at code 31, where the drawn divider toggles
+       fastest. Read there, the attempt 6 divider did not divide at
+       slow_cold (1.38 GHz).
+     - serious
+     - The range deck reads ``div4`` at code 31; the divider's toggle
+       PMOS and its clock buffer doubled. Ratio 4.001 to 4.004 at the four
+       corners, extracted.
+     - ``divider_ratio`` project row, ``range`` bench.
+   * - Q
+     - Summing legs of 1 Mohm: over the power limit, slow, ringing.
+     - serious
+     - Legs of four 54 um pieces of ``res_high_po_0p35`` (about
+       220 kohm). Not closed for power: 2.045 mW at tt on the extracted
+       core against 2.0 mW (the legs, larger buffers, the divider and the
+       phases' wiring to the legs); 1.794 mW on the schematic with 11 fF a
+       ring node.
+     - ``power`` row (open in ``signoff/pending``); ``power_breakdown``
+       bench.
+   * - R
+     - The correcting header cuts the phases off 60 to 130 mV above the
+       zero; a fixed hold level sat past the cut-off at slow_cold.
+     - serious
+     - The hold is a 0.6/1 um PMOS diode at 1 uA whose threshold follows
+       the header's; the amplifier's current limit slews ``vdcc`` at most
+       2.5 mV/ns. Cut-off 153 to 233 mV above the zero (``buffer_vdcc``,
+       schematic).
+     - ``stability`` row from power-down release at every corner;
+       ``startup`` row at codes 0 and 31.

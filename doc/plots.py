@@ -29,6 +29,7 @@ POWER_BLOCKS = (
     ("Ring", "ring_ua"),
     ("Five phase buffers", "buffers_ua"),
     ("Divider and its four dummy inputs", "divider_ua"),
+    ("Duty loop: reference, amplifier and holds (its legs draw through the buffers)", "loop_ua"),
 )
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")

@@ -12,12 +12,22 @@ sky130_fd_sc_hd for the logic) at 1.8 V (1.62 V to 1.98 V), from -40 C to
 85 C.
 
 ```
- iref ──► current_dac ──idac──► starve_mirror ──vbn,vbp──► nsd_ring ──r0..r4──► phase_buffer x5 ──► ph0..ph4 (20 fF each)
-              ▲ code[4:0], pd                ▲ pd                  ▲ pd, pd_b          │ ph0
-              │                              │                     │                   ▼
- ref_clk ──► seldro_cal (SystemVerilog, sky130_fd_sc_hd) ◄──────── div4 ◄──────── tspc_div4
+ iref ──► current_dac ──idac──► starve_mirror ──vbn,vbp──► nsd_ring ──r0..r4──► phase_buffer x5 ──┬──► ph0..ph4 (20 fF each)
+            │  ▲ code[4:0], pd               ▲ pd                  ▲ pd, pd_b         ▲ vdcc          │
+            │  │                             │                     │                  │               │ ph0..ph4
+            └──┼── reference line (1 uA) ───────────────────────────────────────► duty_loop ◄─────────┤
+               │                                                                                      │ ph0
+ ref_clk ──► seldro_cal (SystemVerilog, sky130_fd_sc_hd) ◄──────── div4 ◄──────── tspc_div4 ◄─────────┘
  rst_n, pd, load, trim[4:0] ──► seldro_cal ──► lock, code[4:0]
 ```
+
+The duty loop sums the five phases through equal poly resistors, compares
+their mean with half the supply, and integrates the difference onto a MIM
+capacitor as `vdcc`, which sets a PMOS header in each buffer's first
+inverter. It holds the phases' mean duty cycle at one half over process,
+supply and temperature, so that the ten edges alternate neither long nor
+short. In power-down it holds the summed node at the reference and `vdcc`
+just below its working level.
 
 In each skewed stage the NMOS switch is driven from the previous output,
 r(k-1), and the PMOS switch from r(k+2), the output two stages earlier, so
@@ -56,9 +66,13 @@ with the extracted ring. `doc/datasheet.md` has every row at every corner.
 | Logic through the OpenROAD flow: violations, setup and hold slack at slow and fast with a 5% derate | 0, at least 0, at least 0 | 0, +0.09 ns, +0.13 ns (2062 um2, 188 cells) | sky130_fd_sc_hd | `flow` |
 | Drawn core: DRC, LVS, ring-node capacitances | clean, match, within 1% | clean, match, 0.86% apart (11.1 fF of wiring each) | layout | `signoff run signoff/seldro_core.toml`, `make layout-check` |
 
-The drawn core is 35.0 um by 57.4 um (2009 um2). The ring's five stages
-sit side by side, with the node bundle between the PMOS and NMOS switch
-rows, the buffers above and the divider at the top.
+The drawn core is 72.0 um by 118.2 um (8511 um2, LVS of the drawn cell in
+`signoff run signoff/seldro_core.toml`). The ring's five stages sit side by
+side, with the node bundle between the PMOS and NMOS switch rows, the
+buffers above them and the divider above the buffers; the duty loop's six
+poly legs (five summing legs and the power-down leg) stand above them, and
+its amplifier, reference, holds and MIM capacitor fill the column to the
+right.
 
 ![seldro_core layout](doc/seldro_core_layout.png)
 

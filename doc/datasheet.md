@@ -35,6 +35,7 @@ and the calibration logic `seldro_cal` (`rtl/seldro_cal.sv`). You connect
 | `pd_in` | seldro | in | Power-down, active high, buffered by kit cells on `vccd` |
 | `ph0` to `ph4` | seldro | out | Buffered phases, each driving up to 20 fF |
 | `div4_out` | seldro | out | Ring frequency divided by four, taken from `ph0` |
+| `vdcc` | seldro | out | Duty loop control voltage, brought out for probing only; leave it unconnected |
 | `vdda`, `vssa` | seldro | supply | Analog supply and ground |
 | `vccd`, `vssd` | seldro | supply | Supply and ground of the kit cells at the logic boundary |
 | `ref_clk` | seldro_cal | in | 50 MHz reference clock |
@@ -95,6 +96,37 @@ circuit makes only the final decision.
 While `pd` is high, the bias is off, the ring nodes are clamped at 1, 0, 1,
 0, 0, the divider is held in reset and `lock` is low. At release only
 stage 4 can switch, so the ring starts in its fundamental mode.
+
+## Duty loop
+
+The five phases' duty cycle is held at one half by a continuous loop
+inside the block, which needs no pin, no trim and no test access. Five
+equal legs of kit poly (about 220 kohm each) sum the phases onto one node;
+two identical diode-connected PMOS devices, each with its body on its
+source, give half the supply beside it; a five-transistor amplifier on a
+1 uA tail taken from the DAC's reference line integrates the difference
+onto a 14 by 14 um MIM capacitor as `vdcc`. `vdcc` drives an 8/0.15 um PMOS
+header in series with each buffer's first pull-up: raising it lengthens
+the phases' high time. Because the amplifier never sources or sinks more
+than its tail, `vdcc` moves at most 2.5 mV/ns. In power-down a sixth leg
+holds the summed node at the reference, the amplifier's inputs are
+shorted, and `vdcc` is held by a PMOS replica 29 to 105 mV below its
+working level, so that the ring's start winds it towards the working level
+and not past the buffers' cut-off.
+
+| Quantity | tt | slow | fast | slow_cold | Source |
+|---|---|---|---|---|---|
+| Mean split of the phases before the loop, ps | -6.4 | +7.2 | -12.8 | -3.2 | `edges`, extracted core without the loop, 10 samples, sign-off run of commit 5236348 |
+| Mean split with the loop, ps | +1.56 | +0.25 | +1.32 | +3.19 | `edges`, extracted core, 10 samples, design run of commit b8cc849 |
+| Loop settled after `pd` release, ns | 387.5 | 342.1 | 317.1 | 368.4 | `duty_loop`, extracted core, nominal, same run |
+| Loop settled after a 16-code step, ns | 321.3 | 365.7 | 335.2 | 444.7 | `duty_loop`, same run |
+| `vdcc` at the calibrated code, V | 0.732 | 0.602 | 0.867 | 0.385 | `duty_loop`, same run |
+| Split per mV of `vdcc`, ps | 0.41 | 0.42 | 0.40 | 0.64 | `duty_loop`, same run |
+
+Settled means that the running mean of `vdcc` over four periods stays
+within the equivalent of 0.5 ps of split of its final value. The loop nulls
+the phases' mean duty; each phase's own random duty error stays, and it is
+what the edges row still misses on (see Results).
 
 ## Results
 
@@ -174,7 +206,9 @@ core, 10 mismatch samples a corner), read at half the supply on the
 | Calibration logic, 188 cells without tap and fill cells | 2062 | flow bench, OpenROAD on sky130hd |
 
 The analog core holds the ring with its headers, footers and clamps, the
-five phase buffers and the divider with its four dummy clock inputs. It is
+five phase buffers, the divider with its four dummy clock inputs and the
+duty loop, whose five summing legs and MIM capacitor take most of the
+area it added. It is
 drawn by `layout/seldro_core.py`, which also prints its size. The mirror
 and the DAC are simulated from their schematics with estimated wire loads
 and are not part of the drawn cell. The logic area is the sum of the standard

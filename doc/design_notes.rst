@@ -128,18 +128,18 @@ Edge budget from block runs
    Random part of each interval, rms over 40 copies and 400 intervals, in
    ps (``ring_mismatch``):
 
-   =================  ====  ====  ====  =========
-   Group              tt    slow  fast  slow_cold
-   =================  ====  ====  ====  =========
-   split, no mismatch 9.9   3.0   11.1  15.3
-   headers            2.09  2.12  2.25  2.97
-   footers            0.60  0.45  0.88  0.53
-   NMOS switches      1.89  2.17  1.57  1.69
-   PMOS switches      0.26  0.32  0.26  0.22
-   first inverters    3.23  4.10  2.58  4.31
-   second inverters   1.08  1.67  0.76  2.27
-   all, in quadrature 4.47  5.40  3.95  5.98
-   =================  ====  ====  ====  =========
+   ==================  ====  ====  ====  =========
+   Group               tt    slow  fast  slow_cold
+   ==================  ====  ====  ====  =========
+   split, no mismatch  9.9   3.0   11.1  15.3
+   headers             2.09  2.12  2.25  2.97
+   footers             0.60  0.45  0.88  0.53
+   NMOS switches       1.89  2.17  1.57  1.69
+   PMOS switches       0.26  0.32  0.26  0.22
+   first inverters     3.23  4.10  2.58  4.31
+   second inverters    1.08  1.67  0.76  2.27
+   all, in quadrature  4.47  5.40  3.95  5.98
+   ==================  ====  ====  ====  =========
 
    The budget allows 2.9 ps. The headers, not the footers, are the largest
    ring term: the lvt header runs with little overdrive, so its current
@@ -370,14 +370,14 @@ Attempt 9 drawn and extracted
    ``edges``, attempt 9 on the extracted core, 10 mismatch samples a
    corner (same run):
 
-   ==========  ============  ==============  ===========  ===========
-   Corner      Split, ps     Worst interval  Duty, rms    Delay, rms
-   ==========  ============  ==============  ===========  ===========
-   tt          0.19 to 2.43  15.7 ps (1)     9.0 ps       2.7 ps
-   slow        -1.22 to 1.25 23.6 ps (5)     11.3 ps      3.5 ps
-   fast        0.10 to 2.07  13.4 ps (0)     8.3 ps       2.3 ps
-   slow_cold   1.66 to 4.33  23.5 ps (6)     11.6 ps      3.8 ps
-   ==========  ============  ==============  ===========  ===========
+   ==========  ==============  ==============  ===========  ===========
+   Corner      Split, ps       Worst interval  Duty, rms    Delay, rms
+   ==========  ==============  ==============  ===========  ===========
+   tt          0.19 to 2.43    15.7 ps (1)     9.0 ps       2.7 ps
+   slow        -1.22 to 1.25   23.6 ps (5)     11.3 ps      3.5 ps
+   fast        0.10 to 2.07    13.4 ps (0)     8.3 ps       2.3 ps
+   slow_cold   1.66 to 4.33    23.5 ps (6)     11.6 ps      3.8 ps
+   ==========  ==============  ==============  ===========  ===========
 
    In brackets, the samples over 15 ps: 12 of 40, against 15 of 40 and
    25.4 ps worst in attempt 6. The mean split of the samples went from
@@ -681,8 +681,12 @@ CPU time with the duty loop
    rose 35 mV during the ring's start-up and settled no sooner than from
    the hold level, which sits below the zero for that reason. KLU in
    place of Sparse took 7% off a 120 ns run of the same deck. CI is
-   therefore well over its 30 minute aim; the figure of the CI run is in
-   ``signoff/pending`` as ``ci_time``. A shorter edges run needs the
+   therefore well over its 30 minute aim: ``.ci/run`` on a clean clone of
+   commit 8ef3314 took 64.4 minutes on 8 cores (375 CPU minutes), 2838 s
+   of it in the spec check of ``signoff/seldro.toml`` and 929 s in its
+   faults, most of those in the four ``duty_loop`` runs of the fault with
+   the amplifier's inputs swapped. It is in ``signoff/pending`` as
+   ``ci_time``. A shorter edges run needs the
    final code started with the bias and the loop already settled (an
    operating point with ``pd`` low and the ring started from an initial
    state), which has not been built.
@@ -714,6 +718,34 @@ runs the divider's schematic at 0.55, 1 and 2 GHz; the drawn divider is
 exercised by the calibrate bench at the four sign-off corners only. The
 mirror bench's replicas keep the first cut's header and footer sizes, so
 its current ratios there are not the ring's.
+
+The table above is from the core before the duty loop. With the loop
+(design run on commit b8cc849), ``signoff sim
+design/crossings.toml duty_loop edges`` ran the duty loop bench and the
+edges bench once at each crossing, nominal devices, extracted core. The
+loop's MIM capacitor and poly legs are kit passives, so the passive
+corners reach it too:
+
+==============  ====  ========  ========  =========  ======  ========  =========  ==========
+Corner          Code  Release   Step      Overshoot  Split   Gain      Worst      Rise/fall
+                      ns        ns        mV         ps      ps/mV     interval   ps
+==============  ====  ========  ========  =========  ======  ========  =========  ==========
+ff_hot_low      7     327       348       3.3        -0.60   0.19      2.9 ps     99.2/92.8
+ff_rchigh_cold  7     359       372       12.2       +1.51   0.38      3.5 ps     76.3/80.9
+ff_rchigh_hot   6     368       353       8.7        +0.06   0.32      2.2 ps     84.0/97.0
+ss_rclow_cold   9     436       389       33.0       +3.19   0.65      7.0 ps     113.8/99.9
+ss_rclow_hot    9     417       323       9.7        +0.52   0.44      4.2 ps     121.7/123.5
+==============  ====  ========  ========  =========  ======  ========  =========  ==========
+
+Release and step are the loop's settling times (0.5 ps of split on
+``vdcc``), the overshoot is after release, and the split, worst interval
+and rise and fall come from the edges bench at its calibrated code. The
+loop settles within 500 ns at every crossing, slowest at ss, -40 C with
+low passives (436 ns), and it has least gain at ff, 85 C and 1.62 V
+(0.19 ps/mV), where it still holds the split within 1 ps. The split left
+at ss and -40 C, +3.2 ps, is the edge-shape residual of slow_cold. Rise
+and fall are 13 ps apart at ff, 85 C and 1.98 V and 14 ps at ss, -40 C,
+as at slow_cold.
 
 Ring model
 ----------

@@ -38,33 +38,37 @@ read the ring where its rising and falling intervals match.
 
 ## Results
 
-The ring, its phase buffers and the divider are drawn as one cell,
-`seldro_core` (layout below), and every transistor row below that uses them
-is taken from its extraction (Magic, capacitance only). The mirror and the
-DAC are simulated from their schematics with estimated wire loads. Figures
-come from `signoff run signoff/seldro.toml` as CI runs it, last on commit
-b40af64 (its table is written to `build/signoff/seldro/spec/table.md`); the lock time and the
-jitter come from the Python model, and the model row compares the model
-with the extracted ring. `doc/datasheet.md` has every row at every corner.
+The ring, its phase buffers, the divider and the duty loop are drawn as
+one cell, `seldro_core` (layout below), and every transistor row below that
+uses them is taken from its extraction (Magic, capacitance only). The
+mirror and the DAC are simulated from their schematics with estimated wire
+loads. Figures come from `signoff run signoff/seldro.toml` as CI runs it,
+last on commit 8ef3314 (64.4 minutes on 8 cores; its table is written to
+`build/signoff/seldro/spec/table.md`). The lock time and the jitter come
+from the Python model, and the model row compares the model with the
+extracted ring. `doc/datasheet.md` has every row at every corner.
 
 | Quantity | Specification | Result | Netlist | Bench in that run |
 |---|---|---|---|---|
-| LOCK at typical, whole circuit with the logic in d_cosim | rises | rises at 961 ns, code 6 | extracted core | `calibrate`, tt (also `make calibrate`) |
-| LOCK at every corner | rises | rises at tt, slow, fast and slow_cold (codes 6, 8, 6, 9) | extracted core | `calibrate`, four corners |
-| Calibrated frequency | 0.95 to 1.05 GHz | 0.968 GHz at tt; 0.968 to 0.996 GHz over the corners | extracted core | `calibrate`, four corners |
-| Analog supply power at typical, locked | at most 2.0 mW | 1.84 mW | extracted core | `calibrate`, tt |
+| LOCK at typical, whole circuit with the logic in d_cosim | rises | rises at 541 ns, code 7 | extracted core | `calibrate`, tt (also `make calibrate`) |
+| LOCK at every corner | rises | rises at tt, slow, fast and slow_cold (codes 7, 8, 7, 9) | extracted core | `calibrate`, four corners |
+| Calibrated frequency | 0.95 to 1.05 GHz | 0.979 GHz at tt; 0.975 to 0.980 GHz over the corners | extracted core | `calibrate`, four corners |
+| Analog supply power at typical, locked | at most 2.0 mW | **not met**: 2.045 mW (1.839 mW before the duty loop) | extracted core | `calibrate`, tt |
 | LOCK after reset release | at most 2.5 us | 2.219 us at every corner | model with the logic in Icarus | `lock`, four corners |
-| Frequency at code 0, highest corner | at most 0.85 GHz | 0.798 GHz at fast (0.753 to 0.798) | extracted core | `range`, four corners |
-| Frequency at code 31, lowest corner | at least 1.15 GHz | 1.252 GHz at slow (1.252 to 1.652) | extracted core | `range`, four corners, in both configurations |
-| Ring start-up after `pd` release, and from 1, 0, 0, 0, 1 | at most 50 ns | 28.7 ns at slow (1.4 to 28.7 over 12 runs) | extracted core | `startup`, four corners |
-| The same with mismatch (project row) | at most 50 ns | 29.6 ns (10 samples) | extracted core | `startup`, slow |
-| Worst buffered interval against T/10 | at most 15 ps | **not met**: 25.4 ps at fast (4.6 to 25.4; 15 of 40 samples over) | extracted core | `edges`, 10 mismatch samples a corner |
-| Model frequency against the transistors, 32 codes | within 5% | **not met**: 5.99% at slow_cold, code 0 (2.97% tt, 2.19% slow, 4.86% fast) | model against extracted core | `model`, four corners |
-| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: at most 0.91, a bound, since the conventional ring at code 31 still draws less current than the skewed ring at code 0 (1.41 at equal code) | schematic rings | `speedup`, tt |
-| Period jitter (stretch), an estimate from `.noise` | at most 2 ps rms | 0.51 ps at tt (0.47 to 0.51 over the corners) | model from `.noise` on the extracted core | `jitter`, four corners |
+| Frequency at code 0, highest corner | at most 0.85 GHz | 0.772 GHz at fast (0.727 to 0.772) | extracted core | `range`, four corners |
+| Frequency at code 31, lowest corner | at least 1.15 GHz | 1.248 GHz at slow (1.248 to 1.631) | extracted core | `range`, four corners, in both configurations |
+| Divider ratio at code 31 (project row) | 3.99 to 4.01 | 4.001 to 4.004 | extracted core | `range`, four corners |
+| Ring start-up after `pd` release, and from 1, 0, 0, 0, 1 | at most 50 ns | 30.7 ns at slow (1.3 to 30.7 over 12 runs) | extracted core | `startup`, four corners |
+| The same with mismatch (project row) | at most 50 ns | 31.2 ns (10 samples) | extracted core | `startup`, slow |
+| Duty loop settled after `pd` release and after a 16-code step | at most 500 ns | 444.7 ns at slow_cold (317 to 445) | extracted core | `duty_loop`, four corners |
+| Mean split of the phases (high time less T/2), printed | | +0.25 to +3.19 ps over the corners, against -12.8 to +7.2 ps before the loop | extracted core | `edges`, mean of 10 samples a corner |
+| Worst buffered interval against T/10 | at most 15 ps | **not met**: 23.6 ps at slow (5.5 to 23.6; 12 of 40 samples over) | extracted core | `edges`, 10 mismatch samples a corner |
+| Model frequency against the transistors, 32 codes | within 5% | **not met**: 7.37% at slow_cold, code 0 (5.15% tt, 1.97% slow, 6.38% fast) | model against extracted core | `model`, four corners |
+| Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: at most 0.91, a bound, since the conventional ring at code 31 still draws less current than the skewed ring at code 0 (1.42 at equal code) | schematic rings | `speedup`, tt |
+| Period jitter (stretch), an estimate from `.noise` | at most 2 ps rms | 0.50 ps at tt (0.45 to 0.50 over the corners) | model from `.noise` on the extracted core | `jitter`, four corners |
 | Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | `logic` (`make -s logic`) |
 | Logic through the OpenROAD flow: violations, setup and hold slack at slow and fast with a 5% derate | 0, at least 0, at least 0 | 0, +0.09 ns, +0.13 ns (2062 um2, 188 cells) | sky130_fd_sc_hd | `flow` |
-| Drawn core: DRC, LVS, ring-node capacitances | clean, match, within 1% | clean, match, 0.86% apart (11.1 fF of wiring each) | layout | `signoff run signoff/seldro_core.toml`, `make layout-check` |
+| Drawn core: DRC, LVS, ring-node capacitances | clean, match, within 1% | clean, match, 0.63% apart (12.2 fF of wiring each) | layout | `signoff run signoff/seldro_core.toml`, `make layout-check` |
 
 The drawn core is 72.0 um by 118.2 um (8511 um2, LVS of the drawn cell in
 `signoff run signoff/seldro_core.toml`). The ring's five stages sit side by

@@ -18,7 +18,7 @@ calibrated clock. The code that was chosen can be read on `code[4:0]`. If
 phases must not be used. Raising `pd` stops the ring and its bias, and
 releasing it starts a full calibration again.
 
-Figures from: the CI run of commit b40af64 (`.ci/run` on a clean clone, `signoff run` on both configurations, 15.7 minutes on 8 cores), except the power breakdown (`power_breakdown` bench, schematic blocks, same commit).
+Figures from: the CI run of commit 8ef3314 (`.ci/run` on a clean clone, `signoff run` on both configurations, 64.4 minutes on 8 cores), except the power breakdown (`power_breakdown` bench, schematic blocks, design run on commit 8ef3314) and the duty loop's figures before the loop, which name their run.
 
 ## Pins
 
@@ -157,23 +157,25 @@ same corner. Rows that are not met are listed with their reasons in
 |---|---|---|---|---|---|---|---|---|
 | seldro | `function_tt` | LOCK rises with the code held and all ten edges in order, whole circuit with the logic in d_cosim | at least 1 | 1 |  |  |  | schematic |
 | seldro | `function` | LOCK rises with the code held and all ten edges in order, whole circuit with the logic in d_cosim | at least 1 | 1 | 1 | 1 | 1 | schematic |
-| seldro | `frequency` | calibrated frequency, extracted, the logic completing the final search decision from a loaded code | 0.95 to 1.05 GHz | 0.968 | 0.9798 | 0.9721 | 0.9964 | schematic |
-| seldro | `power` | analog supply power, locked, extracted | at most 2 mW | 1.839 |  |  |  | schematic |
+| seldro | `frequency` | calibrated frequency, extracted, the logic completing the final search decision from a loaded code | 0.95 to 1.05 GHz | 0.9788 | 0.9746 | 0.9802 | 0.979 | schematic |
+| seldro | `power` | analog supply power, locked, extracted | at most 2 mW | 2.045 |  |  |  | schematic |
 | seldro | `lock_time` | LOCK after reset release, model with the logic | at most 2.5 us | 2.219 | 2.219 | 2.219 | 2.219 | schematic |
-| seldro | `range_code31` | frequency at code 31, extracted | at least 1.15 GHz | 1.538 | 1.252 | 1.652 | 1.383 | schematic |
-| seldro | `range_code0` | frequency at code 0, extracted | at most 0.85 GHz | 0.7926 | 0.7918 | 0.7979 | 0.7533 | schematic |
-| seldro | `edges` | worst of the ten buffered edge intervals against T/10, calibrated, extracted, mismatch | at most 15 ps | 19.04 (10 samples) | 18.07 (10 samples) | 25.45 (10 samples) | 16.67 (10 samples) | schematic |
-| seldro | `startup` | ring settled in its fundamental mode after power-down release, codes 0 and 31 | at most 50 ns | 26.7 (worst of 3) | 28.66 (worst of 3) | 24.59 (worst of 3) | 25.63 (worst of 3) | schematic |
-| seldro | `model` | model frequency against the transistors, worst of all 32 codes | at most 5 % | 2.972 | 2.183 | 4.86 | 5.995 | schematic |
-| seldro | `jitter` | estimated period jitter, rms, model from .noise on one delay cell | at most 2 ps, stretch | 0.5079 | 0.4824 | 0.4876 | 0.4652 | schematic |
-| seldro | `speedup` | NSD ring frequency over a conventional ring at equal supply current and load | at least 1.3, stretch | 0.9071 |  |  |  | schematic |
+| seldro | `range_code31` | frequency at code 31, extracted | at least 1.15 GHz | 1.537 | 1.248 | 1.631 | 1.379 | schematic |
+| seldro | `range_code0` | frequency at code 0, extracted | at most 0.85 GHz | 0.7653 | 0.7689 | 0.772 | 0.7268 | schematic |
+| seldro | `edges` | worst of the ten buffered edge intervals against T/10, calibrated, extracted, mismatch | at most 15 ps | 15.73 (10 samples) | 23.57 (10 samples) | 13.36 (10 samples) | 23.53 (10 samples) | schematic |
+| seldro | `stability` | duty loop settled on vdcc, without ringing, after power-down release and after a 16-code step at the calibrated code, extracted | at most 500 ns | 387.5 | 365.7 | 335.2 | 444.7 | schematic |
+| seldro | `startup` | ring settled in its fundamental mode after power-down release, codes 0 and 31 | at most 50 ns | 27.37 (worst of 3) | 30.71 (worst of 3) | 25.19 (worst of 3) | 26.27 (worst of 3) | schematic |
+| seldro | `model` | model frequency against the transistors, worst of all 32 codes | at most 5 % | 5.148 | 1.974 | 6.382 | 7.367 | schematic |
+| seldro | `jitter` | estimated period jitter, rms, model from .noise on one delay cell | at most 2 ps, stretch | 0.4956 | 0.4702 | 0.4785 | 0.453 | schematic |
+| seldro | `speedup` | NSD ring frequency over a conventional ring at equal supply current and load | at least 1.3, stretch | 0.9064 |  |  |  | schematic |
 | seldro | `logic_failures` | failed checks of the self-checking bench around the model | at most 0 | 0 |  |  |  | configured |
 | seldro | `logic_unknowns` | outputs unknown after reset | at most 0 | 0 |  |  |  | configured |
 | seldro | `flow_violations` | routing and antenna violations after the kit's OpenROAD flow | at most 0 | 0 |  |  |  | configured |
 | seldro | `flow_setup_slack` | worst setup slack at slow and fast with a 5% derate | at least 0 ns | 0.0906 |  |  |  | configured |
 | seldro | `flow_hold_slack` | worst hold slack at slow and fast with a 5% derate | at least 0 ns | 0.1286 |  |  |  | configured |
-| seldro | `startup_mismatch` | ring settled in its fundamental mode after pd release at codes 0 and 31 and from 1, 0, 0, 0, 1, with mismatch | at most 50 ns |  | 29.62 (10 samples) |  |  | schematic |
-| seldro_core | `range_code31` | frequency at code 31 of the extracted core, the mirror and DAC from their schematics | at least 1.15 GHz | 1.539 | 1.252 | 1.652 | 1.383 | layout |
+| seldro | `startup_mismatch` | ring settled in its fundamental mode after pd release at codes 0 and 31 and from 1, 0, 0, 0, 1, with mismatch | at most 50 ns |  | 31.18 (10 samples) |  |  | schematic |
+| seldro | `divider_ratio` | ph0 over div4 frequency at code 31, where the drawn divider toggles fastest, extracted | 3.99 to 4.01 | 4.002 | 4.001 | 4.004 | 4.001 | schematic |
+| seldro_core | `range_code31` | frequency at code 31 of the extracted core, the mirror and DAC from their schematics | at least 1.15 GHz | 1.537 | 1.248 | 1.631 | 1.379 | layout |
 
 ## Frequency against code
 
@@ -202,7 +204,7 @@ core, 10 mismatch samples a corner), read at half the supply on the
 
 | Part | Area, um2 | Source |
 |---|---|---|
-| Analog core (`seldro_core`), drawn | 2009 | LVS of the drawn cell, signoff/seldro_core.toml |
+| Analog core (`seldro_core`), drawn | 8511 | LVS of the drawn cell, signoff/seldro_core.toml |
 | Calibration logic, 188 cells without tap and fill cells | 2062 | flow bench, OpenROAD on sky130hd |
 
 The analog core holds the ring with its headers, footers and clamps, the
@@ -223,47 +225,53 @@ each on a separate supply source, at tt and at the code that the calibrate
 bench holds at tt on the extracted core. The deck is
 `benches/power_breakdown.sp`:
 
-    signoff sim signoff/seldro.toml power_breakdown --corner tt --schematic --out build/power
+    signoff sim signoff/seldro.toml power_breakdown --corner tt --schematic --at code=7 --out build/power
 
-Schematic blocks at tt, code 6, ring at 1.563 GHz (power_breakdown bench):
+Schematic blocks at tt, code 7, ring at 1.724 GHz (power_breakdown bench):
 
 | Block | Supply current, uA | Power, uW |
 |---|---|---|
 | DAC | 68.5 | 123 |
-| Mirror | 34.1 | 61 |
-| Ring | 445.5 | 802 |
-| Five phase buffers | 552.2 | 994 |
-| Divider and its four dummy inputs | 56.7 | 102 |
-| Total | 1157.1 | 2083 |
+| Mirror | 35.2 | 63 |
+| Ring | 458.0 | 824 |
+| Five phase buffers | 675.8 | 1216 |
+| Divider and its four dummy inputs | 79.3 | 143 |
+| Duty loop: reference, amplifier and holds (its legs draw through the buffers) | 5.5 | 10 |
+| Total | 1322.2 | 2380 |
 
-Add `--at code=N` to the command for another code. The DAC figure includes
+The currents are read over eight periods from 400 ns after release, once
+the duty loop has settled. The summing legs' current flows from the
+buffers' supplies, so it is counted with the buffers. Give another code with
+`--at code=N`. The DAC figure includes
 the 10 uA reference current, which flows from `vdda` through the DAC's
 reference diodes into `iref`, and it does not change with the code because
 unused units are steered to a dump. The schematic core carries none of the
-drawn wiring (about 11 fF on each ring node), so at the same code it runs
+drawn wiring (about 12 fF on each ring node), so at the same code it runs
 faster than the extracted core, and the buffers and the divider, whose
 current follows the frequency, read high. For the analog supply power of
 the block, use the `power` row of the results, which comes from the whole
 circuit with the extracted core. The DAC and the mirror draw the same
-current whatever the ring's load, so of the 1.839 mW of the `power` row
-about 0.18 mW is bias and about 1.66 mW is the drawn core (ring, buffers
-and divider together) at 0.968 GHz.
+current whatever the ring's load, so of the 2.045 mW of the `power` row
+about 0.19 mW is bias and about 1.86 mW is the drawn core (ring, buffers,
+divider and duty loop together) at 0.979 GHz. That is over the 2.0 mW
+limit, and the row is open (see `signoff/pending`).
 
 ## Model against the benches
 
 The `model` bench prints the model's speed-up over the conventional ring
 and its edge split beside the transistor figures. At tt the model gives
-1.10 at equal code and 0.58 at equal supply current, where the `speedup`
-bench gives 1.41 at equal code and at most 0.91 at equal current (schematic
+1.09 at equal code and 0.58 at equal supply current, where the `speedup`
+bench gives 1.42 at equal code and at most 0.91 at equal current (schematic
 rings, an upper bound because no equal-current point lies inside the code
-range). The model's split at the ring's calibrated code is 19 ps at the
-ring node, without the buffers' own delays, where the nominal extracted
-ring gives 6.4 ps on the buffered outputs at the same code. The model
-overstates both the overlap current of the skewed stage and the split, so
-it is used for frequency and lock, not for sizing the buffers. The
-frequency per unit DAC current at code 7 lies from 31.2 MHz/uA (slow) to
-32.9 MHz/uA (fast) in the model, so the spread S of the DAC range is
-about 1.05 over the corners.
+range). The model's split at the ring's calibrated code is 32 ps at the
+ring node at tt, where the extracted ring gives 18 ps at the same node.
+The buffered outputs carry the duty loop's residual instead (+1.6 ps on
+average at tt, see Duty loop). The model overstates both the overlap
+current of the skewed stage and the split, so it is used for frequency
+and lock, not for sizing the buffers. The frequency per unit DAC current
+at the calibrated code lies from 30.5 MHz/uA (slow) to 32.2 MHz/uA (fast)
+in the model, so the spread S of the DAC range is about 1.06 over the
+corners.
 
 ## Jitter
 
@@ -283,7 +291,7 @@ The plots and tables are made from a sign-off run of both configurations:
 
     signoff run signoff/seldro.toml
     signoff run signoff/seldro_core.toml
-    signoff sim signoff/seldro.toml power_breakdown --corner tt --schematic --out build/power
+    signoff sim signoff/seldro.toml power_breakdown --corner tt --schematic --at code=7 --out build/power
     make datasheet-plots RUN=build/signoff POWER=build/power
 
 `doc/plots.py` writes `doc/frequency_vs_code.png` and

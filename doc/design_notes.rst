@@ -389,9 +389,9 @@ Attempt 9 drawn and extracted
    header (8/0.15 um) and the 0.6/0.15 um lvt NMOS of the first inverter
    are small devices at minimum length, and the header-limited rise of
    ``mid`` turns their threshold mismatch into time. The buffer mismatch
-   bench was not run on this buffer (its generator still models the
-   attempt 6 buffer), so this was found only on the extracted core. The
-   row stays open with 23.6 ps. Closing it needs either the correcting
+   bench had not been run on this buffer before it was drawn (its
+   generator still modelled the attempt 6 buffer), so this was found on
+   the extracted core. The row stays open with 23.6 ps. Closing it needs either the correcting
    buffer's devices sized for matching (header and first NMOS at longer
    length and larger area, the header gates then taking the place of most
    of the MIM capacitor) or one loop per phase, which the plan names as
@@ -403,6 +403,36 @@ Attempt 9 drawn and extracted
    +1.97, +0.69, +1.68 and +3.69 ps (2.61 to 5.77 ps at slow_cold); each
    phase's random duty error 7.1, 8.7, 6.5 and 8.6 ps rms and delay error
    3.0, 4.0, 2.5 and 4.2 ps rms. The row misses on both seed sets.
+
+   Block runs of the correcting buffer. ``buffer_mismatch``, generated
+   by ``benches/make_buffer_mismatch.py`` from the device lines of
+   ``circuits/phase_buffer.sp``, drives 60 instances of the buffer by
+   ramps with the ring node's slopes, ``vdcc`` held at the corner's
+   settled level, with the kit's mismatch on in one device group at a
+   time. Two samples a corner (``signoff sim signoff/seldro.toml
+   buffer_mismatch --samples 2``, run on tt and slow only); each figure is
+   the rms of the two samples' sigma of the duty error, in ps:
+
+   ===================  =====  =====  ================  =====  =====
+   Group                tt     slow   Group, longer     tt     slow
+   ===================  =====  =====  ================  =====  =====
+   header               1.53   1.66   header            0.28   0.04
+   first PMOS           0.75   0.92   first PMOS        0.72   1.01
+   first NMOS           3.87   5.05   first NMOS        1.32   1.63
+   second inverter      1.36   1.92   second inverter   1.12   1.34
+   all                  4.61   5.93   all               1.86   2.33
+   ===================  =====  =====  ================  =====  =====
+
+   The right half is a candidate with the header and the first NMOS each
+   three times as wide and three times as long (1.38 um2 of gate on the
+   ring node against 0.66 um2, 10.1 fF of input against 5.0 fF at tt).
+   The 0.6/0.15 um lvt NMOS carries most of the error (its trip sigma is
+   10.3 mV at tt) and the header a third of it. The candidate's trip sits
+   lower, so at slow its duty needs ``vdcc`` at 0.07 V and the header no
+   longer acts there; it would need its trip re-centred before it can
+   serve. The whole buffer adds 4.6 to 5.9 ps of duty error at block
+   level, against 8.3 to 11.6 ps per phase on the extracted core, where
+   the ring's own mismatch adds to it.
 
    Outputs rise and fall (10 to 90%) in 90.4 to 91.4 and 93.7 to 98.4 ps
    at tt, 121.3 to 123.4 and 122.6 to 128.1 ps at slow, 75.6 to 76.1 and

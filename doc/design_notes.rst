@@ -410,28 +410,33 @@ Attempt 9 drawn and extracted
    ramps with the ring node's slopes, ``vdcc`` held at the corner's
    settled level, with the kit's mismatch on in one device group at a
    time. Two samples a corner (``signoff sim signoff/seldro.toml
-   buffer_mismatch --samples 2``, run at tt, slow and fast, not at
-   slow_cold); each figure is the rms of the two samples' sigma of the
-   duty error, in ps:
+   buffer_mismatch --samples 2`` at each corner); each figure is the rms
+   of the two samples' sigma of the duty error, in ps:
 
-   ===================  =====  =====  =====  ================  =====  =====  =====
-   Group                tt     slow   fast   Group, longer     tt     slow   fast
-   ===================  =====  =====  =====  ================  =====  =====  =====
-   header               1.53   1.66   1.53   header            0.28   0.04   0.48
-   first PMOS           0.75   0.92   0.68   first PMOS        0.72   1.01   0.57
-   first NMOS           3.87   5.05   3.31   first NMOS        1.32   1.63   1.19
-   second inverter      1.36   1.92   1.06   second inverter   1.12   1.34   1.05
-   all                  4.61   5.93   4.02   all               1.86   2.33   1.69
-   ===================  =====  =====  =====  ================  =====  =====  =====
+   ===================  =====  =====  =====  =====  ================  =====  =====  =====  =====
+   Group                tt     slow   fast   cold   Group, longer     tt     slow   fast   cold
+   ===================  =====  =====  =====  =====  ================  =====  =====  =====  =====
+   header               1.53   1.66   1.53   2.12   header            0.28   0.04   0.48   0.05
+   first PMOS           0.75   0.92   0.68   1.10   first PMOS        0.72   1.01   0.57   1.27
+   first NMOS           3.87   5.05   3.31   4.35   first NMOS        1.32   1.63   1.19   1.39
+   second inverter      1.36   1.92   1.06   1.69   second inverter   1.12   1.34   1.05   1.29
+   all                  4.61   5.93   4.02   5.49   all               1.86   2.33   1.69   2.28
+   ===================  =====  =====  =====  =====  ================  =====  =====  =====  =====
+
+   Cold is slow_cold.
 
    The right half is a candidate with the header and the first NMOS each
    three times as wide and three times as long (1.38 um2 of gate on the
    ring node against 0.66 um2, 10.1 fF of input against 5.0 fF at tt).
    The 0.6/0.15 um lvt NMOS carries most of the error (its trip sigma is
    10.3 mV at tt) and the header a third of it. The candidate's trip sits
-   lower, so at slow its duty needs ``vdcc`` at 0.07 V and the header no
-   longer acts there; it would need its trip re-centred before it can
-   serve. The whole buffer adds 4.0 to 5.9 ps of duty error at block
+   lower, so at slow its duty needs ``vdcc`` at 0.07 V, and at slow_cold
+   even 0 V leaves it 1.8 ps off. It would need its first inverter
+   re-balanced before it can serve. A longer header alone cut the header's
+   share by a quarter to a half but barely moved the total, and slowed the
+   output fall. The ramps use ring slopes from runs before extraction, so
+   the block figures may read low. ``ring_mismatch`` still models the
+   buffer without its header and was not run. The whole buffer adds 4.0 to 5.9 ps of duty error at block
    level, against 8.3 to 11.6 ps per phase on the extracted core, where
    the ring's own mismatch adds to it.
 

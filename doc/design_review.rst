@@ -63,7 +63,8 @@ Findings on the plan
        noise.
      - serious
      - ``pd`` clamps r0 to r4 at 1, 0, 1, 0, 0 with one clamp on every node,
-       turns the bias off and resets the divider.
+       holds the ring's starving bias off and resets the divider. The
+       DAC's units keep running into their dump.
      - ``startup`` row at codes 0 and 31. ``pd`` cycled during a search and
        while locked in the logic testbench.
    * - 6

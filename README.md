@@ -164,7 +164,7 @@ configuration in `signoff/` and prints `signoff/pending`.
 | `iref` | in | 10 uA reference current, sunk by the source |
 | `ref_clk` | in | 50 MHz reference clock |
 | `rst_n` | in | Asynchronous reset of the logic, active low |
-| `pd` | in | Power-down: bias off, ring clamped at 1, 0, 1, 0, 0, divider reset, `lock` low |
+| `pd` | in | Power-down: ring clamped at 1, 0, 1, 0, 0 with its starving bias off, divider reset, `lock` low. The DAC's units keep running into their dump. |
 | `load` | in | Test path: start from `{trim[4:1], 1}` and decide bit 0 only |
 | `trim[4:0]` | in | Starting code for the test path |
 | `ph0` to `ph4` | out | Buffered phases, 20 fF each |

@@ -15,8 +15,9 @@ To use the block you sink 10 uA from `iref`, apply the 50 MHz reference to
 About 2.2 us later `lock` rises, and from then on `ph0` to `ph4` carry the
 calibrated clock. The code that was chosen can be read on `code[4:0]`. If
 `lock` stays low, no code brought the ring into the lock band and the
-phases must not be used. Raising `pd` stops the ring and its bias, and
-releasing it starts a full calibration again.
+phases must not be used. Raising `pd` stops the ring and clamps its
+starving bias off, but the DAC's units and the duty loop's reference keep
+drawing current from `vdda`. Releasing it starts a full calibration again.
 
 Figures from: the CI run of commit 8ef3314 (`.ci/run` on a clean clone, `signoff run` on both configurations, 64.4 minutes on 8 cores), except the power breakdown (`power_breakdown` bench, schematic blocks, design run on commit 8ef3314) and the duty loop's figures before the loop, which name their run.
 
@@ -74,6 +75,10 @@ of a 1.0 GHz ring. The count is exact to one count (1.25%). After bit 0 the
 code is held, and `lock` rises when the count of the held code lies from
 76 to 83, which is 0.95 to 1.05 GHz.
 
+The code is found once and held. The ring's frequency at a held code then
+moves with the die temperature and the supply, so raise and release `pd`
+to calibrate again after the temperature has moved.
+
 | Step | Reference cycles | Time |
 |---|---|---|
 | Reset synchroniser and start-up wait | 2 + 4 | 120 ns |
@@ -93,9 +98,11 @@ only bit 0 is decided. `lock` then rises after 27 cycles (540 ns), or after
 been counted yet. The transistor benches use this path so that the whole
 circuit makes only the final decision.
 
-While `pd` is high, the bias is off, the ring nodes are clamped at 1, 0, 1,
-0, 0, the divider is held in reset and `lock` is low. At release only
-stage 4 can switch, so the ring starts in its fundamental mode.
+While `pd` is high, the ring's starving bias is clamped off, the DAC's
+units are steered into their dump and keep running, the ring nodes are
+clamped at 1, 0, 1, 0, 0, the divider is held in reset and `lock` is low.
+At release only stage 4 can switch, so the ring starts in its fundamental
+mode.
 
 ## Duty loop
 

@@ -14,6 +14,7 @@ vc4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
 .save v(ph0) v(div4_out) v(vdda)
+.options klu
 .tran 10p 48n
 
 .control

@@ -22,6 +22,7 @@ vpd pd_in 0 pwl(0 {vdd*hold} 2n {vdd*hold} 2.1n 0)
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)
 + v(xdut.xcore.xphases_r0) v(xdut.xcore.xphases_r1) v(xdut.xcore.xphases_r2) v(xdut.xcore.xphases_r3) v(xdut.xcore.xphases_r4)
+.options klu
 .tran 10p 70n
 
 .control

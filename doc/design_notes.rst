@@ -616,9 +616,10 @@ CPU time and the transient step
    48.8 s of CPU, 10 ps took 26.5 s and 20 ps took 17.1 s, and the
    frequency (0.984, 0.985 and 0.983 GHz) and the worst interval (1.53,
    1.54 and 1.36 ps) hardly moved (first ring, 30 um headers and 24 um
-   footers, with the first buffer). Every bench now uses 10 ps. With 5 ps,
-   a full sign-off run had finished only the tt edge samples after 13
-   minutes on 8 cores and was stopped, which put it well over 30 minutes.
+   footers, with the first buffer). Every bench then used 10 ps ('CI over
+   its time limit' gives the present steps). With 5 ps, a full sign-off
+   run had finished only the tt edge samples after 13 minutes on 8 cores
+   and was stopped, which put it well over 30 minutes.
 
 CPU time in CI
    The CI run of the present design (``.ci/run`` on a clean clone with an
@@ -726,6 +727,61 @@ CPU time with the duty loop
    final code started with the bias and the loop already settled (an
    operating point with ``pd`` low and the ring started from an initial
    state), which has not been built.
+
+CI over its time limit
+   The CI run of commit 88aae5f was stopped at its 7200 s limit. The spec
+   check of ``signoff/seldro.toml`` alone took 6298 s there, and the
+   faults come after it. On a clean clone here the same commit took
+   125.6 minutes (4957 s of spec check, 2387 s of faults, 726 CPU
+   minutes), against 64.4 minutes and 375 CPU minutes for commit 8ef3314,
+   whose benches and figures were the same, so the machine's speed alone
+   about doubled the time.
+   Four changes take CPU out of the benches and leave every circuit as it
+   was:
+
+   * Transient decks run on KLU. On the 536 ns final run of edges sample
+     1 at tt, KLU took 354 s and Sparse 476 s, run side by side, and the
+     ten intervals agreed to 0.01 ps. The range and start-up benches gave
+     the same figures to the last printed digit.
+   * The runs that wait for the duty loop (the final edges run, the
+     ``duty_loop`` run and the whole circuit in ``calibrate``) step at
+     most 15 ps. The code search and the model's sweep read frequency
+     code by code and keep 10 ps.
+   * The code search starts at code 8, near every corner's calibrated
+     code (5 to 10), and needs two or three trials where it needed three
+     to five from code 16.
+   * The ``duty_loop`` run stops once ``vdcc`` falls 100 mV below its
+     power-down hold level, and that window counts as unsettled. A
+     working loop winds ``vdcc`` up from the hold level after release,
+     and the 16-code step took it at most 42 mV under that level
+     (slow_cold, CI run of commit 88aae5f). The fault with the amplifier's
+     inputs swapped stopped there at 112 ns at tt, and its run took 141 s
+     (``signoff sim`` on a patched copy) against 1127 s in the CI run of
+     commit 88aae5f.
+
+   The step was chosen on the same edges sample, each run to 536 ns with
+   the loop settled. The 10, 15 and 20 ps runs ran side by side with
+   three others, and the 5 ps run later beside one other:
+
+   ==========  ========  =============  =================  =========
+   Step        CPU, s    Frequency,     Worst interval     Largest
+                         GHz            error, ps          change, ps
+   ==========  ========  =============  =================  =========
+   5 ps        743       0.97969        7.95               (reference)
+   10 ps       354       0.98100        7.81               0.27
+   15 ps       219       0.97938        7.77               0.22
+   20 ps       195       0.97862        7.67               0.41
+   ==========  ========  =============  =================  =========
+
+   The last column is the largest change of any of the ten intervals
+   against the 5 ps run. Letting ngspice skip devices whose terminals did
+   not move (``bypass=1``) took a further 27% off at 10 ps, but together
+   with 15 ps it moved the frequency 0.7% from the 5 ps run and an
+   interval by 1.7 ps, so it is not used.
+
+   With these changes, at tt, edges sample 1 gave 7.78 ps against 7.80 ps
+   (code 8 in both), sample 2 gave 11.74 ps against 11.78 ps (code 6),
+   and ``duty_loop`` settled in 386.7 ns against 387.5 ns (code 7).
 
 Crossings
 ---------

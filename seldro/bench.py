@@ -73,14 +73,26 @@ def code_sources(parameter: str = "code") -> list[str]:
     return lines
 
 
+def log_errors(text: str) -> list[str]:
+    """Lines of an ngspice log that report a failure."""
+    lines = text.splitlines()
+
+    # ngspice can report the pause of a met 'stop when' as a convergence
+    # failure on the next line, though the run ended where it was told to.
+    paused = {index + 1 for index, line in enumerate(lines)
+              if "condition met: stop" in line and index + 1 < len(lines)
+              and lines[index + 1].startswith("doAnalyses:")}
+    return [line for index, line in enumerate(lines) if index not in paused
+            and re.search(r"\berror\b|failed!|no such vector|singular matrix|timestep too small|aborted|without convergence", line, re.I)]
+
+
 def run_ngspice(deck: Path, log: Path) -> str:
     """Run one deck in batch mode and return its log; any error fails."""
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b|failed!|no such vector|singular matrix|timestep too small|aborted|without convergence", line, re.I)]
+    errors = log_errors(text)
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise BenchError(f"ngspice failed on {deck.name}: {detail} (log {log})")
@@ -95,7 +107,18 @@ def read_values(text: str, name: str) -> list[float]:
     return values
 
 
-FIRST_TRIAL = 16
+# first trial near the calibrated codes of every corner (5 to 10)
+FIRST_TRIAL = 8
+
+# KLU gives the same solution as Sparse in less time on the whole circuit,
+# but ngspice refuses .noise under it, so only transient decks carry it.
+SOLVER = ".options klu"
+
+# largest step of the long runs that wait for the duty loop
+# On a settled edges sample, 10 ps and 15 ps both put every interval within
+# 0.27 ps of a 5 ps run, and 15 ps takes 38% less CPU. The code search and
+# the model's sweep read frequency code by code and keep 10 ps.
+LONG_STEP = "15p"
 
 
 def base_units() -> int:
@@ -111,7 +134,7 @@ def code_search(corner: Corner, settle_ns: float = 45.0, periods: int = 8) -> tu
     """Highest code at which the ring runs below 1.0 GHz, by stepping.
 
     That is the code the logic keeps with its count of 80, for a ring whose
-    frequency rises with code. The first trial at code 16 gives an estimate
+    frequency rises with code. The first trial at code 8 gives an estimate
     from the DAC's (N_base + code) current, and the search steps one code
     at a time from there until the target lies between two neighbours. The
     ring is read after the 45 ns that a code change gets in the logic's
@@ -122,6 +145,7 @@ def code_search(corner: Corner, settle_ns: float = 45.0, periods: int = 8) -> tu
     base = base_units()
     deck = corner.folder / "search.sp"
     lines = deck_preamble(corner, "SELDRO code search") + [
+        SOLVER,
         f".param code={FIRST_TRIAL}",
         *code_sources(),
         "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
@@ -208,11 +232,12 @@ def code_run(corner: Corner, code: int, settle_ns: float, periods: int = 8, name
     stop_ns = settle_ns + (periods + 2) * 1.6
     deck = corner.folder / f"{name}.sp"
     lines = deck_preamble(corner, f"SELDRO run at code {code}") + [
+        SOLVER,
         f".param code={code}",
         *code_sources(),
         "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
         ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)",
-        f".tran 10p {stop_ns:.1f}n {settle_ns - 5:.1f}n",
+        f".tran {LONG_STEP} {stop_ns:.1f}n {settle_ns - 5:.1f}n",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

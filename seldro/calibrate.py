@@ -46,7 +46,7 @@ def cosim_lines(corner: bench.Corner, trim: int, stop_ns: float) -> list[str]:
 
         # Lock can't rise before 27 reference cycles after pd release, so
         # nothing is stored before 500 ns.
-        f".tran 10p {stop_ns:.0f}n 500n",
+        f".tran {bench.LONG_STEP} {stop_ns:.0f}n 500n",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -129,7 +129,7 @@ def run() -> None:
     stop_ns = 10 + (48 + 2) * REFERENCE_PERIOD_NS + AFTER_LOCK_NS
     deck = corner.folder / "calibrate.sp"
     deck.write_text("\n".join(bench.deck_preamble(corner, "SELDRO whole-circuit calibration")
-                              + cosim_lines(corner, trim, stop_ns)) + "\n")
+                              + [bench.SOLVER] + cosim_lines(corner, trim, stop_ns)) + "\n")
     bench.say(f"whole circuit from trim code {trim}, {stop_ns:.0f} ns")
     text = bench.run_ngspice(deck, corner.folder / "calibrate.log")
 

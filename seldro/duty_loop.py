@@ -37,6 +37,13 @@ HOLD_NS = 100.0
 REGULATING_PS = 10.0
 RAIL_MARGIN_V = 0.1
 
+# The hold level sits below every corner's zero, so a working loop winds
+# vdcc up from it after release, and the 16-code step took vdcc at most
+# 42 mV under it (slow_cold). Once vdcc falls this far under the hold level
+# the loop is driving the correcting headers towards cut-off, and the run
+# stops there.
+RUNAWAY_MV = 100.0
+
 
 @dataclass(frozen=True)
 class Settling:
@@ -161,28 +168,51 @@ def run() -> None:
     # release and step in one run
     deck = corner.folder / "duty_loop.sp"
     lines = bench.deck_preamble(corner, "SELDRO duty loop settling") + [
+        bench.SOLVER,
         *code_sources(code, stepped, STEP_NS, corner.vdd),
         f"vpd pd_in 0 pwl(0 {{vdd}} {RELEASE_NS}n {{vdd}} {RELEASE_NS + 0.1:.1f}n 0)",
         ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(vdcc)",
-        f".tran 10p {STOP_NS:.0f}n",
+        f".tran {bench.LONG_STEP} {STOP_NS:.0f}n",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+
+        # stop where the loop runs away below its hold level
+        "op",
+        "let hold = v(vdcc)",
+        f"let runaway = hold - {RUNAWAY_MV * 1e-3:g}",
+        "echo \"hold_v: $&hold\"",
+        "stop when v(vdcc) < $&runaway",
         "run",
+        "let run_end = time[length(time) - 1]",
+        "echo \"run_end: $&run_end\"",
         "wrdata loop.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(vdcc)",
         ".endc",
         ".end",
     ]
     deck.write_text("\n".join(lines) + "\n")
-    bench.run_ngspice(deck, corner.folder / "duty_loop.log")
+    text = bench.run_ngspice(deck, corner.folder / "duty_loop.log")
+    release, step, stop = RELEASE_NS * 1e-9, STEP_NS * 1e-9, STOP_NS * 1e-9
+
+    # a loop that ran away has not settled in its window
+    run_end = bench.read_values(text, "run_end")[-1]
+    if run_end < stop - 1e-9:
+        hold = bench.read_values(text, "hold_v")[-1]
+        event, end = (release, step) if run_end < step else (step, stop)
+        bench.say(f"vdcc fell {RUNAWAY_MV:.0f} mV below its {hold:.3f} V hold level at "
+                  f"{run_end * 1e9:.1f} ns, towards cut-off; run stopped")
+        bench.figure("runaway_ns", run_end * 1e9)
+        bench.figure("code", code)
+        bench.figure("settle_ns", (end - event) * 1e9)
+        return
+
     data = corner.folder / "loop.txt"
     phases = measure.read_wrdata(data)
     vdcc = measure.read_wrdata(data, phases=("vdcc",))
     time, level = vdcc.time, vdcc.voltages[0]
 
     # split per mV, from the swing after release
-    release, step, stop = RELEASE_NS * 1e-9, STEP_NS * 1e-9, STOP_NS * 1e-9
     pulses = measure.pulse_duty(phases, corner.vdd, start=release)
     gain = split_gain(pulses, time, level, release + GAIN_FROM_NS * 1e-9, step)
     if not gain > 0:

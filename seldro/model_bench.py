@@ -49,6 +49,7 @@ def ring_sweep(corner: bench.Corner) -> tuple[list[RingPoint], measure.Waveform]
     stop_ns = START_NS + (CODES - 1) * STEP_NS
     deck = corner.folder / "ring_sweep.sp"
     lines = bench.deck_preamble(corner, "SELDRO ring at every code") + [
+        bench.SOLVER,
         *code_ramp_sources(),
         "vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)",
         ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)",

@@ -736,7 +736,7 @@ CI over its time limit
    minutes), against 64.4 minutes and 375 CPU minutes for commit 8ef3314,
    whose benches and figures were the same, so the machine's speed alone
    about doubled the time.
-   Four changes take CPU out of the benches and leave every circuit as it
+   Five changes take CPU out of the benches and leave every circuit as it
    was:
 
    * Transient decks run on KLU. On the 536 ns final run of edges sample
@@ -750,6 +750,12 @@ CI over its time limit
    * The code search starts at code 8, near every corner's calibrated
      code (5 to 10), and needs two or three trials where it needed three
      to five from code 16.
+   * The block runs of the ``model``, ``lock`` and ``jitter`` benches
+     sweep the first buffer's input in 10 mV steps for its trip, where
+     they took 2 mV. That sweep of the whole core had taken 12 minutes at
+     fast in the CI run of commit d887995. At tt, 10 mV moved the trip
+     by 0.06 mV and took a quarter of the time. These block decks run on
+     KLU too.
    * The ``duty_loop`` run stops once ``vdcc`` falls 100 mV below its
      power-down hold level, and that window counts as unsettled. A
      working loop winds ``vdcc`` up from the hold level after release,

@@ -13,6 +13,10 @@ from seldro import bench
 
 CODES = 32
 SWEEP_STEP = 0.02
+
+# The trip is interpolated between sweep points, and 10 mV moved it by
+# 0.06 mV against 2 mV at tt, in a quarter of the CPU.
+TRIP_STEP = 0.01
 CHARGE_RAMP_NS = 0.2
 
 SIZE_NAMES = ("header_w", "header_l", "pswitch_w", "pswitch_l", "nswitch_w", "nswitch_l",
@@ -103,7 +107,7 @@ def device(name: str, drain: str, gate: str, source: str, body: str, model: str,
 
 
 def preamble(corner: bench.Corner, title: str) -> list[str]:
-    return [title, f".include {corner.header}", f".include {corner.netlist}", "vdda vdda 0 {vdd}"]
+    return [title, f".include {corner.header}", f".include {corner.netlist}", bench.SOLVER, "vdda vdda 0 {vdd}"]
 
 
 def bias_deck(corner: bench.Corner) -> list[str]:
@@ -176,7 +180,7 @@ def core_deck(corner: bench.Corner) -> list[str]:
         "set num_threads=1",
 
         # first buffer inverter's trip, where its output crosses its input
-        f"dc vforce 0 {corner.vdd} 0.002",
+        f"dc vforce 0 {corner.vdd} {TRIP_STEP}",
         "let above = v(xcore.xphases_xbuf0_mid) - v(xcore.xphases_r0)",
         "meas dc trip when above=0",
         "echo \"trip: $&trip\"",

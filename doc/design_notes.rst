@@ -736,6 +736,7 @@ CI over its time limit
    minutes), against 64.4 minutes and 375 CPU minutes for commit 8ef3314,
    whose benches and figures were the same, so the machine's speed alone
    about doubled the time.
+
    Five changes take CPU out of the benches and leave every circuit as it
    was:
 
@@ -748,8 +749,9 @@ CI over its time limit
      most 15 ps. The code search and the model's sweep read frequency
      code by code and keep 10 ps.
    * The code search starts at code 8, near every corner's calibrated
-     code (5 to 10), and needs two or three trials where it needed three
-     to five from code 16.
+     code (5 to 10). The 48 searches of the CI run of commit cccc9e0
+     took 2.9 trials on average (2 to 5), against 3.5 (3 to 7) from code
+     16 in that of 88aae5f.
    * The block runs of the ``model``, ``lock`` and ``jitter`` benches
      sweep the first buffer's input in 10 mV steps for its trip, where
      they took 2 mV. That sweep of the whole core had taken 12 minutes at
@@ -788,6 +790,39 @@ CI over its time limit
    With these changes, at tt, edges sample 1 gave 7.78 ps against 7.80 ps
    (code 8 in both), sample 2 gave 11.74 ps against 11.78 ps (code 6),
    and ``duty_loop`` settled in 386.7 ns against 387.5 ns (code 7).
+
+   ``.ci/run`` on a clean clone of commit d887995 (the first four changes)
+   took 86.9 minutes here: 4638 s of spec check and 360 s of faults, whose
+   four ``duty_loop`` runs stopped at 78 to 159 ns. The machine ran slower
+   than for commit 88aae5f, since the start-up, jitter and lock benches,
+   which had changed least, took 18 to 44% more CPU than in that run. The
+   trip sweep at fast then set the end of the spec check, which led to the
+   block-run change. On commit cccc9e0, with all five, CI took 75.3
+   minutes (4022 s of spec check, 319 s of faults) and gave the same
+   figures as the run of d887995 to the printed digit. Summed as before
+   from each run folder's first and last file:
+
+   ==========  ====  ==============  ==============
+   Bench       Runs  88aae5f, CPU    cccc9e0, CPU
+                     minutes         minutes
+   ==========  ====  ==============  ==============
+   edges       40    326.7           321.8
+   calibrate   4     72.7            74.8
+   duty_loop   4     91.8            43.0
+   model       4     70.1            33.4
+   startup     14    32.2            26.2
+   lock        4     23.4            14.1
+   jitter      4     24.9            9.6
+   others      7     6.4             8.5
+   ==========  ====  ==============  ==============
+
+   Sums from different runs compare poorly, because the machine's speed
+   moved between them. The final run of an edges sample averaged 381 s
+   in the run of 88aae5f and 334 s in that of d887995, where side by side
+   above it took 219 s at 15 ps on KLU against 476 s at 10 ps on Sparse.
+   The 40 edges samples remain the bulk of CI, and each must still wait
+   about 515 ns for the loop to settle after ``pd`` release, so CI stays
+   over its 30 minute aim (``ci_time`` in ``signoff/pending``).
 
 Crossings
 ---------

@@ -43,7 +43,7 @@ one cell, `seldro_core` (layout below), and every transistor row below that
 uses them is taken from its extraction (Magic, capacitance only). The
 mirror and the DAC are simulated from their schematics with estimated wire
 loads. Figures come from `signoff run signoff/seldro.toml` as CI runs it,
-last on commit 8ef3314 (64.4 minutes on 8 cores; its table is written to
+last on commit cccc9e0 (75.3 minutes on 8 cores; its table is written to
 `build/signoff/seldro/spec/table.md`). The lock time and the jitter come
 from the Python model, and the model row compares the model with the
 extracted ring. `doc/datasheet.md` has every row at every corner.
@@ -52,17 +52,17 @@ extracted ring. `doc/datasheet.md` has every row at every corner.
 |---|---|---|---|---|
 | LOCK at typical, whole circuit with the logic in d_cosim | rises | rises at 541 ns, code 7 | extracted core | `calibrate`, tt (also `make calibrate`) |
 | LOCK at every corner | rises | rises at tt, slow, fast and slow_cold (codes 7, 8, 7, 9) | extracted core | `calibrate`, four corners |
-| Calibrated frequency | 0.95 to 1.05 GHz | 0.979 GHz at tt; 0.975 to 0.980 GHz over the corners | extracted core | `calibrate`, four corners |
-| Analog supply power at typical, locked | at most 2.0 mW | **not met**: 2.045 mW (1.839 mW before the duty loop) | extracted core | `calibrate`, tt |
+| Calibrated frequency | 0.95 to 1.05 GHz | 0.977 GHz at tt; 0.975 to 0.981 GHz over the corners | extracted core | `calibrate`, four corners |
+| Analog supply power at typical, locked | at most 2.0 mW | **not met**: 2.043 mW (1.839 mW before the duty loop) | extracted core | `calibrate`, tt |
 | LOCK after reset release | at most 2.5 us | 2.219 us at every corner | model with the logic in Icarus | `lock`, four corners |
 | Frequency at code 0, highest corner | at most 0.85 GHz | 0.772 GHz at fast (0.727 to 0.772) | extracted core | `range`, four corners |
 | Frequency at code 31, lowest corner | at least 1.15 GHz | 1.248 GHz at slow (1.248 to 1.631) | extracted core | `range`, four corners, in both configurations |
 | Divider ratio at code 31 (project row) | 3.99 to 4.01 | 4.001 to 4.004 | extracted core | `range`, four corners |
 | Ring start-up after `pd` release, and from 1, 0, 0, 0, 1 | at most 50 ns | 30.7 ns at slow (1.3 to 30.7 over 12 runs) | extracted core | `startup`, four corners |
 | The same with mismatch (project row) | at most 50 ns | 31.2 ns (10 samples) | extracted core | `startup`, slow |
-| Duty loop settled after `pd` release and after a 16-code step | at most 500 ns | 444.7 ns at slow_cold (317 to 445) | extracted core | `duty_loop`, four corners |
-| Mean split of the phases (high time less T/2), printed | | +0.25 to +3.19 ps over the corners, against -12.8 to +7.2 ps before the loop | extracted core | `edges`, mean of 10 samples a corner |
-| Worst buffered interval against T/10 | at most 15 ps | **not met**: 23.6 ps at slow (5.5 to 23.6; 12 of 40 samples over) | extracted core | `edges`, 10 mismatch samples a corner |
+| Duty loop settled after `pd` release and after a 16-code step | at most 500 ns | 447.1 ns at slow_cold (318 to 447) | extracted core | `duty_loop`, four corners |
+| Mean split of the phases (high time less T/2), printed | | +0.17 to +3.04 ps over the corners, against -12.8 to +7.2 ps before the loop | extracted core | `edges`, mean of 10 samples a corner |
+| Worst buffered interval against T/10 | at most 15 ps | **not met**: 23.6 ps at slow (5.4 to 23.6; 12 of 40 samples over) | extracted core | `edges`, 10 mismatch samples a corner |
 | Model frequency against the transistors, 32 codes | within 5% | **not met**: 7.37% at slow_cold, code 0 (5.15% tt, 1.97% slow, 6.38% fast) | model against extracted core | `model`, four corners |
 | Speed-up over a conventional ring at equal supply current (stretch) | at least 1.3 | **not met**: at most 0.91, a bound, since the conventional ring at code 31 still draws less current than the skewed ring at code 0 (1.42 at equal code) | schematic rings | `speedup`, tt |
 | Period jitter (stretch), an estimate from `.noise` | at most 2 ps rms | 0.50 ps at tt (0.45 to 0.50 over the corners) | model from `.noise` on the extracted core | `jitter`, four corners |

@@ -19,7 +19,7 @@ phases must not be used. Raising `pd` stops the ring and clamps its
 starving bias off, but the DAC's units and the duty loop's reference keep
 drawing current from `vdda`. Releasing it starts a full calibration again.
 
-Figures from: the CI run of commit 8ef3314 (`.ci/run` on a clean clone, `signoff run` on both configurations, 64.4 minutes on 8 cores), except the power breakdown (`power_breakdown` bench, schematic blocks, design run on commit 8ef3314) and the duty loop's figures before the loop, which name their run.
+Figures from: the CI run of commit cccc9e0 (`.ci/run` on a clean clone, `signoff run` on both configurations, 75.3 minutes on 8 cores), except the power breakdown (`power_breakdown` bench, schematic blocks, design run on commit 8ef3314) and the duty loop's figures before the loop, which name their run.
 
 ## Pins
 
@@ -124,11 +124,11 @@ and not past the buffers' cut-off.
 | Quantity | tt | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|
 | Mean split of the phases before the loop, ps | -6.4 | +7.2 | -12.8 | -3.2 | `edges`, extracted core without the loop, 10 samples, sign-off run of commit 5236348 |
-| Mean split with the loop, ps | +1.56 | +0.25 | +1.32 | +3.19 | `edges`, extracted core, 10 samples, design run of commit b8cc849 |
-| Loop settled after `pd` release, ns | 387.5 | 342.1 | 317.1 | 368.4 | `duty_loop`, extracted core, nominal, same run |
-| Loop settled after a 16-code step, ns | 321.3 | 365.7 | 335.2 | 444.7 | `duty_loop`, same run |
+| Mean split with the loop, ps | +1.50 | +0.17 | +1.27 | +3.04 | `edges`, extracted core, 10 samples, CI run named above |
+| Loop settled after `pd` release, ns | 386.7 | 342.8 | 317.8 | 368.0 | `duty_loop`, extracted core, nominal, same run |
+| Loop settled after a 16-code step, ns | 321.3 | 366.1 | 335.8 | 447.1 | `duty_loop`, same run |
 | `vdcc` at the calibrated code, V | 0.732 | 0.602 | 0.867 | 0.385 | `duty_loop`, same run |
-| Split per mV of `vdcc`, ps | 0.41 | 0.42 | 0.40 | 0.64 | `duty_loop`, same run |
+| Split per mV of `vdcc`, ps | 0.41 | 0.42 | 0.40 | 0.63 | `duty_loop`, same run |
 
 Settled means that the running mean of `vdcc` over four periods stays
 within the equivalent of 0.5 ps of split of its final value. The loop nulls
@@ -164,15 +164,15 @@ same corner. Rows that are not met are listed with their reasons in
 |---|---|---|---|---|---|---|---|---|
 | seldro | `function_tt` | LOCK rises with the code held and all ten edges in order, whole circuit with the logic in d_cosim | at least 1 | 1 |  |  |  | schematic |
 | seldro | `function` | LOCK rises with the code held and all ten edges in order, whole circuit with the logic in d_cosim | at least 1 | 1 | 1 | 1 | 1 | schematic |
-| seldro | `frequency` | calibrated frequency, extracted, the logic completing the final search decision from a loaded code | 0.95 to 1.05 GHz | 0.9788 | 0.9746 | 0.9802 | 0.979 | schematic |
-| seldro | `power` | analog supply power, locked, extracted | at most 2 mW | 2.045 |  |  |  | schematic |
+| seldro | `frequency` | calibrated frequency, extracted, the logic completing the final search decision from a loaded code | 0.95 to 1.05 GHz | 0.9772 | 0.9746 | 0.9814 | 0.9788 | schematic |
+| seldro | `power` | analog supply power, locked, extracted | at most 2 mW | 2.043 |  |  |  | schematic |
 | seldro | `lock_time` | LOCK after reset release, model with the logic | at most 2.5 us | 2.219 | 2.219 | 2.219 | 2.219 | schematic |
 | seldro | `range_code31` | frequency at code 31, extracted | at least 1.15 GHz | 1.537 | 1.248 | 1.631 | 1.379 | schematic |
 | seldro | `range_code0` | frequency at code 0, extracted | at most 0.85 GHz | 0.7653 | 0.7689 | 0.772 | 0.7268 | schematic |
-| seldro | `edges` | worst of the ten buffered edge intervals against T/10, calibrated, extracted, mismatch | at most 15 ps | 15.73 (10 samples) | 23.57 (10 samples) | 13.36 (10 samples) | 23.53 (10 samples) | schematic |
-| seldro | `stability` | duty loop settled on vdcc, without ringing, after power-down release and after a 16-code step at the calibrated code, extracted | at most 500 ns | 387.5 | 365.7 | 335.2 | 444.7 | schematic |
+| seldro | `edges` | worst of the ten buffered edge intervals against T/10, calibrated, extracted, mismatch | at most 15 ps | 15.72 (10 samples) | 23.64 (10 samples) | 13.42 (10 samples) | 23.4 (10 samples) | schematic |
+| seldro | `stability` | duty loop settled on vdcc, without ringing, after power-down release and after a 16-code step at the calibrated code, extracted | at most 500 ns | 386.7 | 366.1 | 335.8 | 447.1 | schematic |
 | seldro | `startup` | ring settled in its fundamental mode after power-down release, codes 0 and 31 | at most 50 ns | 27.37 (worst of 3) | 30.71 (worst of 3) | 25.19 (worst of 3) | 26.27 (worst of 3) | schematic |
-| seldro | `model` | model frequency against the transistors, worst of all 32 codes | at most 5 % | 5.148 | 1.974 | 6.382 | 7.367 | schematic |
+| seldro | `model` | model frequency against the transistors, worst of all 32 codes | at most 5 % | 5.148 | 1.974 | 6.381 | 7.367 | schematic |
 | seldro | `jitter` | estimated period jitter, rms, model from .noise on one delay cell | at most 2 ps, stretch | 0.4956 | 0.4702 | 0.4785 | 0.453 | schematic |
 | seldro | `speedup` | NSD ring frequency over a conventional ring at equal supply current and load | at least 1.3, stretch | 0.9064 |  |  |  | schematic |
 | seldro | `logic_failures` | failed checks of the self-checking bench around the model | at most 0 | 0 |  |  |  | configured |
@@ -258,9 +258,9 @@ faster than the extracted core, and the buffers and the divider, whose
 current follows the frequency, read high. For the analog supply power of
 the block, use the `power` row of the results, which comes from the whole
 circuit with the extracted core. The DAC and the mirror draw the same
-current whatever the ring's load, so of the 2.045 mW of the `power` row
+current whatever the ring's load, so of the 2.043 mW of the `power` row
 about 0.19 mW is bias and about 1.86 mW is the drawn core (ring, buffers,
-divider and duty loop together) at 0.979 GHz. That is over the 2.0 mW
+divider and duty loop together) at 0.977 GHz. That is over the 2.0 mW
 limit, and the row is open (see `signoff/pending`).
 
 ## Model against the benches
@@ -272,7 +272,7 @@ bench gives 1.42 at equal code and at most 0.91 at equal current (schematic
 rings, an upper bound because no equal-current point lies inside the code
 range). The model's split at the ring's calibrated code is 32 ps at the
 ring node at tt, where the extracted ring gives 18 ps at the same node.
-The buffered outputs carry the duty loop's residual instead (+1.6 ps on
+The buffered outputs carry the duty loop's residual instead (+1.5 ps on
 average at tt, see Duty loop). The model overstates both the overlap
 current of the skewed stage and the split, so it is used for frequency
 and lock, not for sizing the buffers. The frequency per unit DAC current

@@ -111,7 +111,7 @@ def read_values(text: str, name: str) -> list[float]:
 FIRST_TRIAL = 8
 
 # KLU gives the same solution as Sparse in less time on the whole circuit,
-# but ngspice refuses .noise under it, so only transient decks carry it.
+# but ngspice refuses .noise under it, so the noise decks leave it out.
 SOLVER = ".options klu"
 
 # largest step of the long runs that wait for the duty loop

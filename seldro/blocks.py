@@ -17,6 +17,7 @@ SWEEP_STEP = 0.02
 # The trip is interpolated between sweep points, and 10 mV moved it by
 # 0.06 mV against 2 mV at tt, in a quarter of the CPU.
 TRIP_STEP = 0.01
+
 CHARGE_RAMP_NS = 0.2
 
 SIZE_NAMES = ("header_w", "header_l", "pswitch_w", "pswitch_l", "nswitch_w", "nswitch_l",
